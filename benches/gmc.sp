@@ -1,0 +1,176 @@
+gmc bench: second-integrator Gm-C with its summing-node load
+* ==========================================================
+* gmc.sp  Gm, linearity, trim range, CM loop margin, current
+* ==========================================================
+.include ../ip/gmc.spice
+
+* ----------------------------------------------------------
+* supply, bias and references
+* ----------------------------------------------------------
+vdd   vdd   0     {vdd}
+iib   vdd   ib    10u
+rib   vdd   ib    10meg
+
+vrefp refps 0     1.0
+rrefp refps vrefp 50
+crefp vrefp 0     10p
+vrefn refns 0     0.2
+rrefn refns vrefn 50
+crefn vrefn 0     10p
+vcm   vcms  0     0.6
+rvcm  vcms  vcm   50
+ccm   vcm   0     10p
+
+* trim code 100, tied through 10 kOhm
+vt2   t2s   0     {vdd}
+vt1   t1s   0     0
+vt0   t0s   0     0
+rt2   t2s   trim2 10k
+rt1   t1s   trim1 10k
+rt0   t0s   trim0 10k
+
+* ----------------------------------------------------------
+* x1 from the first integrator, 500 Ohm per side
+* ----------------------------------------------------------
+vdiff vd    0     dc 0 ac 1
+exp   xps   0     vol='0.6 + 0.5*v(vd)'
+exn   xns   0     vol='0.6 - 0.5*v(vd)'
+rxp   xps   inp   500
+rxn   xns   inn   500
+
+* ----------------------------------------------------------
+* device under test and the summing-node load
+* ----------------------------------------------------------
+xdut  vdd 0 inp inn outp outn vcm ib trim2 trim1 trim0 gmc
+
+* C_A1 0.72 pF and DAC2 3 x 98 fF per side, DAC bottoms at a mid code
+xca1p outp  xps   cap_cmim w=21.9u l=21.9u
+xca1n outn  xns   cap_cmim w=21.9u l=21.9u
+xd2p1 outp  vrefp cap_cmim w=8.08u l=8.08u
+xd2p2 outp  vrefp cap_cmim w=8.08u l=8.08u
+xd2p3 outp  vrefn cap_cmim w=8.08u l=8.08u
+xd2n1 outn  vrefn cap_cmim w=8.08u l=8.08u
+xd2n2 outn  vrefn cap_cmim w=8.08u l=8.08u
+xd2n3 outn  vrefp cap_cmim w=8.08u l=8.08u
+* estimate: comparator inputs and wiring
+cwp   outp  0     0.12p
+cwn   outn  0     0.12p
+
+* y hold, open until the sweeps
+rhp   outp  hp    1e12
+rhn   outn  hn    1e12
+vhp   hp    0     0.6
+vhn   hn    0     0.6
+
+* ----------------------------------------------------------
+* CM loop copy, broken between y and the CMFB sense gates
+* ----------------------------------------------------------
+* Own x1, trim and bias keep the copy at rest while the sweeps run on the main instance.
+vdl   vdl   0     {vdd}
+iib2  vdl   ib2   10u
+rib2  vdl   ib2   10meg
+vxl   xls   0     0.6
+rxlp  xls   xlp   500
+rxln  xls   xln   500
+rl2   vdl   tl2   10k
+rl1   tl1   0     10k
+rl0   tl0   0     10k
+xlc   vdl 0 xlp xln yp yn vcm ib2 tl2 tl1 tl0 pf2 vcp2 vcn2 cmg2 gmc_core
+xlf   vdl 0 sp sn vcm ib2 pf2 vcp2 vcn2 cmg2 gmc_cmfb
+xla1p yp    xls   cap_cmim w=21.9u l=21.9u
+xla1n yn    xls   cap_cmim w=21.9u l=21.9u
+xl2p1 yp    vrefp cap_cmim w=8.08u l=8.08u
+xl2p2 yp    vrefp cap_cmim w=8.08u l=8.08u
+xl2p3 yp    vrefn cap_cmim w=8.08u l=8.08u
+xl2n1 yn    vrefn cap_cmim w=8.08u l=8.08u
+xl2n2 yn    vrefn cap_cmim w=8.08u l=8.08u
+xl2n3 yn    vrefp cap_cmim w=8.08u l=8.08u
+* estimate: comparator inputs and wiring
+clwp  yp    0     0.12p
+clwn  yn    0     0.12p
+lbp   yp    sp    1g
+lbn   yn    sn    1g
+cip   inj   sp    1
+cin   inj   sn    1
+vinj  inj   0     dc 0 ac 1
+
+.control
+set num_threads=1
+option gmin=1e-15
+
+* operating point and free y common mode
+op
+let ycm = (v(outp) + v(outn))/2
+let vsup = v(vdd)
+echo "y_cm_v = $&ycm"
+set ycmv = "$&ycm"
+set vsupv = "$&vsup"
+
+* CM loop gain, and the integrator DC gain from x1 to y on the main instance
+ac dec 40 10k 10g
+let adiff = v(outp) - v(outn)
+let adb = db(adiff)
+let a0_db = adb[0]
+echo "a0_db = $&a0_db"
+let lg = -(v(yp) + v(yn))/(v(sp) + v(sn))
+let lgmag = mag(lg)
+let lgph = 180/pi*cph(lg)
+let fu = -1
+meas ac fu when lgmag=1 fall=1
+if fu > 0
+  meas ac phu find lgph at=fu
+  let pm = 180 + phu
+  let fu_mhz = fu/1e6
+  echo "cm_ugf_mhz = $&fu_mhz"
+  echo "cm_pm_deg = $&pm"
+end
+setplot const
+
+* idle supply current, loop break shorted so the copy settles
+alter lbp 1n
+alter lbn 1n
+alter cip 1f
+alter cin 1f
+tran 0.1n 200n
+let itot = -i(vdd)
+let iavg = -1
+meas tran iavg avg itot from=100n to=200n
+if iavg > 0
+  let idd_ma = iavg*1e3
+  echo "idd_ma = $&idd_ma"
+end
+setplot const
+
+* large-signal sweep, y held at its common mode
+alter vhp dc = $ycmv
+alter vhn dc = $ycmv
+alter rhp 1e-3
+alter rhn 1e-3
+dc vdiff -0.74 0.74 0.005
+let iout = (i(vhp) - i(vhn))/2
+let k = 148
+let gm = (iout[k+1] - iout[k-1])/(2*0.005)
+let dev = iout - iout[k] - gm*v(vd)
+let devmax = vecmax(abs(dev))
+let lin = 100*devmax/(gm*0.74)
+let gm_us = gm*1e6
+echo "gm_us = $&gm_us"
+echo "gm_lin_pct = $&lin"
+setplot const
+
+* trim range
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+dc vdiff -0.01 0.01 0.005
+let gmin = 1e6*((i(vhp)[4] - i(vhn)[4]) - (i(vhp)[0] - i(vhn)[0]))/2/0.02
+echo "gm_min_us = $&gmin"
+setplot const
+alter vt2 dc = $vsupv
+alter vt1 dc = $vsupv
+alter vt0 dc = $vsupv
+dc vdiff -0.01 0.01 0.005
+let gmax = 1e6*((i(vhp)[4] - i(vhn)[4]) - (i(vhp)[0] - i(vhn)[0]))/2/0.02
+echo "gm_max_us = $&gmax"
+.endc
+.end

@@ -1,0 +1,67 @@
+* loop.sp  whole modulator converting a -6 dBFS tone
+* ==========================================================
+
+.include ../ip/int1.spice
+.include ../ip/modulator.spice
+
+.param tclk  = 3.125n
+.param fin   = 3.75meg
+.param apeak = 0.125
+.param tstop = 903n
+
+* supply and references
+vdd    vdd   0      {vdd}
+vrp    rp    0      1.0
+rrp    rp    vrefp  10
+crp    vrefp 0      200p
+vrn    rn    0      0.2
+rrn    rn    vrefn  10
+crn    vrefn 0      200p
+vcmsrc cm    0      0.6
+rcm    cm    vcm    50
+ccm    vcm   0      10p
+iref   vdd   ibias  10u
+rref   vdd   ibias  10meg
+
+* clock, 50 Ohm source
+vclk   ck    0      pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+rclk   ck    clk    50
+
+* input tone, 50 Ohm per side
+vinp   sp    0      sin(0.6 {apeak} {fin})
+vinn   sn    0      sin(0.6 {-apeak} {fin})
+rinp   sp    inp    50
+rinn   sn    inn    50
+
+* mid trim code 100
+rt2    vdd   trim2  1k
+rt1    trim1 0      1k
+rt0    trim0 0      1k
+
+xmod   vdd 0 inp inn clk vrefp vrefn vcm ibias trim2 trim1 trim0 d2 d1 d0 modulator
+
+.option method=gear
+
+.control
+set num_threads=1
+save v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcmsrc) v(ibias)
+tran 10p 903n
+rusage totcputime
+
+* power over the measured 256 periods
+meas tran pvdd  avg par('-v(vdd)*i(vdd)') from=100n to=900n
+meas tran pvrp  avg par('-1.0*i(vrp)') from=100n to=900n
+meas tran pvrn  avg par('-0.2*i(vrn)') from=100n to=900n
+meas tran pvcm  avg par('-0.6*i(vcmsrc)') from=100n to=900n
+meas tran pbias avg par('1e-5*v(ibias)') from=100n to=900n
+let power_mw = 1e3*(pvdd + pvrp + pvrn + pvcm + pbias)
+echo "power_mw = $&power_mw"
+echo "vdd_power_mw = $&{1e3*pvdd}"
+
+* waveforms for the post script
+linearize v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_wave.txt v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn)
+.endc
+.end

@@ -1,0 +1,118 @@
+quantizer thresholds by bisection
+* ==========================================================
+* thresholds.sp  comparator threshold error against the ladder
+* ==========================================================
+.include ../ip/qcore.spice
+.include ../ip/comparator.spice
+.include ../ip/ladder.spice
+.include ../ip/dac2.spice
+
+.param vin=0
+.csparam vhalf={vdd/2}
+
+* supply and bias
+vdd   vdd    0      {vdd}
+ibias vdd    ib     10u
+rbias vdd    ib     10meg
+
+* references, 50 Ohm and decoupled
+vrp   vrp_s  0      1.0
+rrp   vrp_s  vrefp  50
+crp   vrefp  0      10p
+vrn   vrn_s  0      0.2
+rrn   vrn_s  vrefn  50
+crn   vrefn  0      10p
+
+* clock, 320 MHz
+vclk  clk_s  0      pulse(0 {vdd} 0.5n 50p 50p 1.5125n 3.125n)
+rclk  clk_s  clk    50
+
+* summing node at the level under test
+* The 50 Ohm source removes the DAC2 step of the first decision before the second
+* rising edge, whose decision is the one read.
+vyp   yp_s   0      {0.575 + vin/2}
+vyn   yn_s   0      {0.575 - vin/2}
+ryp   yp_s   yp     50
+ryn   yn_s   yn     50
+cyp   yp     0      1p
+cyn   yn     0      1p
+
+xdut  vdd 0 yp yn vrefp vrefn clk ib d2 d1 d0 d2b d1b d0b qcore
+
+* DAC1 gates and decimator input, estimated 20 fF each
+cd2   d2     0      20f
+cd1   d1     0      20f
+cd0   d0     0      20f
+cd2b  d2b    0      20f
+cd1b  d1b    0      20f
+cd0b  d0b    0      20f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save xdut.t5 xdut.t7 xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq
+
+* ideal thresholds from the ladder as simulated
+* Search state stays in the const plot and crosses from each transient as a string,
+* because every tran opens a new plot.
+tran 5p 4.9n
+if length(time) < 10
+  quit 1
+end
+let span = mean(v(xdut.t7) - v(xdut.t5))
+set spans = "$&span"
+setplot const
+destroy all
+let ideal = vector(3)
+let ideal[0] = $spans
+let ideal[1] = 0
+let ideal[2] = -$spans
+let found = vector(3)
+
+* bisection over +-60 mV, 8 steps to 0.47 mV
+let k = 0
+while k < 3
+  let lo = ideal[k] - 0.06
+  let hi = ideal[k] + 0.06
+  repeat 8
+    let mid = (lo + hi) / 2
+    alterparam vin=$&mid
+    reset
+    tran 5p 4.9n
+    if length(time) < 10
+      quit 1
+    end
+    let last = length(time) - 1
+    let out2 = v(xdut.xc2.srq)[last]
+    let out1 = v(xdut.xc1.srq)[last]
+    let out0 = v(xdut.xc0.srq)[last]
+    set outs = ( "$&out2" "$&out1" "$&out0" )
+    setplot const
+    destroy all
+    let outv = vector(3)
+    let outv[0] = $outs[1]
+    let outv[1] = $outs[2]
+    let outv[2] = $outs[3]
+    if outv[k] > vhalf
+      let hi = mid
+    else
+      let lo = mid
+    end
+  end
+  let found[k] = (lo + hi) / 2
+  if abs(found[k] - ideal[k]) > 0.059
+    echo "threshold of comparator $&k outside the search range"
+    quit 1
+  end
+  let k = k + 1
+end
+
+let error = abs(found - ideal)
+let error_mv = vecmax(error) * 1e3
+let e2 = (found[0] - ideal[0]) * 1e3
+let e1 = (found[1] - ideal[1]) * 1e3
+let e0 = (found[2] - ideal[2]) * 1e3
+echo "threshold errors d2 d1 d0 (mV): $&e2 $&e1 $&e0"
+echo "error_mv = $&error_mv"
+.endc
+.end

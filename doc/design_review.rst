@@ -1,0 +1,136 @@
+=====================================
+iron-delta design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work against its budgets, at the worst
+corners, with real loads. Each finding below was shown with a failing case.
+The table gives the case, its severity, the fix, and the test or run that
+covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The preamplifier reset closed on the sampling edge while the
+       StrongARM was still integrating, so at 5 mV overdrive the latch
+       decided on its own offset.
+     - serious
+     - The reset closes only once the StrongARM has resolved and opens at
+       the falling clock edge.
+     - quantizer bench (5 mV on each comparator), thresholds bench
+   * - 2
+     - y and x1 were budgeted at their sampled values. y integrates with
+       the old DAC2 level until the DAC switches and peaks at 0.57 V
+       differential at tt, which pushed a Gm-C device out of saturation
+       when its drain sat on y.
+     - serious
+     - y is budgeted at its continuous peak, x1 enters the Gm-C through a
+       1/3 rppd divider, and the Gm-C output is folded.
+     - gmc bench (Gm and its linearity at the x1 of fast_hot), loop bench
+       (x1 and y peaks)
+   * - 3
+     - The OTA could not deliver x1 at fast_hot (1.14 V) or at the top of
+       a 1.08 V supply.
+     - serious
+     - x1 scaled by 0.8 (C1 0.456 pF), C_A1 rescaled, C_A0 dropped.
+     - ota bench, loop bench x1 peak at every corner
+   * - 4
+     - The outer comparators ran both preamplifier pairs far from balance,
+       their gain fell to a third of the centre comparator's, and tail
+       mismatch added 6 mV of offset sigma.
+     - serious
+     - Both pairs degenerated with rppd and linear past 0.2 V, with matched
+       tails.
+     - quantizer and thresholds benches, worst of the three comparators
+   * - 5
+     - The full scale follows R_in by 10% because DAC1 runs from a fixed
+       reference current, so a 0 dBFS input overloads DAC1 at fast_hot.
+     - serious
+     - None in the circuit, since a DAC1 current from a reference voltage
+       over rppd doubles the spread of c1. The full scale is stated at each
+       corner and every SNDR row uses 0.5 Vpp.
+     - not built yet (model overload run, datasheet full-scale table)
+   * - 6
+     - A 256-sample rectangular-window SNDR was bimodal because the record
+       holds a term equal in every bin, so a perfect loop read 31 dB in
+       about 14 of 32 records.
+     - serious
+     - The term is subtracted from bins 1 to 8 before the in-band sum.
+       Case 2 of section 2 changes how the term is found.
+     - tests/test_spectrum.py, loop bench
+   * - 7
+     - Gm was twice too large (94 uS gave k2 = 2) and the loop diverged.
+     - serious
+     - Gm is one output's current per differential input volt, 56 uS
+       referred to x1.
+     - gmc bench prints Gm
+   * - 8
+     - Nothing joined the 320 MS/s code to the decimator's two 160 MHz
+       phases.
+     - serious
+     - clk160 from the testbench, aligned with clk. d is captured on both
+       edges.
+     - not built yet (decimator bench and flow)
+   * - 9
+     - The loop delay exceeds T/2 by the latch, driver and switch delay, so
+       k0 = 0.875 clipped y and x1 at fast_hot.
+     - serious
+     - Coefficients set for a delay of 0.55 T (c1 2.05, k0 0.976).
+     - loop bench prints the measured delay (loop_delay_t)
+   * - 10
+     - At the slow corners with the OTA at its 250 MHz floor and large
+       threshold errors the loop gave 41.7 to 44.8 dB against the 46 dB
+       model row.
+     - serious
+     - DAC1 on the fixed reference current, the OTA designed for 500 MHz at
+       the slow corners, offset sigma 8 mV. The 50 dB stretch row is out of
+       reach at the slow corners for this NTF.
+     - ota bench at every corner; model row not built yet
+   * - 11
+     - A threshold search by slow ramp took 7 to 15 minutes a sample, too
+       long for 30 samples in CI.
+     - serious
+     - Thresholds found by bisection inside one run.
+     - thresholds bench (CPU time in its log)
+
+2. Cases from a second reading
+==============================
+
+Two more cases were raised by reading the plan and the specification. The
+table gives what a simulation showed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With R and C 10% low the swings do not shrink with the supply, and
+       no bench combined low R and C with a 1.08 V supply, where both
+       integrators could clip at -6 dBFS.
+     - serious
+     - A loop run at fast_hot process, R and C with the supply at 1.08 V.
+     - row sndr_lowrc_low_supply of signoff/iron_delta.toml
+   * - 2
+     - Subtracting bin 0 puts any DC offset of the converter into every
+       in-band bin. A 3 mV offset (0.006 of full scale) made an ideal loop
+       read 24 dB.
+     - serious
+     - The term is computed from the change of x1 over the record, sampled
+       at the DAC switching instants and scaled by a least-squares fit of
+       the integrator, instead of from bin 0.
+     - tests/test_spectrum.py (offset cases), row sndr_mismatch of
+       signoff/iron_delta.toml

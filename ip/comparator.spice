@@ -1,0 +1,102 @@
+* ==========================================================
+* comparator.spice  preamplifier, StrongARM, SR and retiming latches
+* ==========================================================
+.subckt comparator vdd vss inp inn refp refn clk clkb ib q qb
+
+* bias
+xmb   ib     ib     vss    vss  sg13_lv_nmos w=2u   l=4u    ng=1   $ one third of ib, the three diodes of qcore share it
+
+* input pair, degenerated
+xm1   on     inp    sa1    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2   $ weak inversion, area for 3.9 mV/um mismatch
+xm2   op     inn    sa2    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2
+xra   sa1    sa2    vss    rppd w=1u l=28u                         $ 7.5 kOhm, linear past 0.2 V at 20 uA a tail
+xt1   sa1    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2   $ 20 uA, long for matching, 0.1 V saturation
+xt2   sa2    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2
+
+* reference pair, degenerated
+xm3   op     refp   sb1    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2   $ matches the input pair
+xm4   on     refn   sb2    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2
+xrb   sb1    sb2    vss    rppd w=1u l=28u
+xt3   sb1    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2   $ interleaved with xt1 and xt2 in layout
+xt4   sb2    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2
+
+* loads and reset
+xrlp  vdd    op     vss    rppd w=1u l=34u                         $ 9 kOhm, 0.36 V drop at 40 uA
+xrln  vdd    on     vss    rppd w=1u l=34u
+xsw   op     rstg   on     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   $ on only while the StrongARM has resolved
+
+* StrongARM, evaluates while clk is high
+xs0   ns     clk    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xs1   x1     op     ns     vss  sg13_lv_nmos w=4u   l=0.3u  ng=2   $ area against offset, divided by the preamplifier gain
+xs2   x2     on     ns     vss  sg13_lv_nmos w=4u   l=0.3u  ng=2
+xs3   sn     sp     x1     vss  sg13_lv_nmos w=2u   l=0.2u  ng=1
+xs4   sp     sn     x2     vss  sg13_lv_nmos w=2u   l=0.2u  ng=1
+xs5   sn     sp     vdd    vdd  sg13_lv_pmos w=2u   l=0.2u  ng=1
+xs6   sp     sn     vdd    vdd  sg13_lv_pmos w=2u   l=0.2u  ng=1
+xs7   sn     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xs8   sp     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xs9   x1     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xs10  x2     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* resolution detect
+* The detectors trip near 0.3 V, well below the latch's metastable level, so that
+* the common-mode fall of both outputs at a small input never closes the reset.
+xd1   dn     sn     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ strong pull-down
+xd2   dn     sn     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u  ng=1   $ weak pull-up, low trip point
+xd3   dp     sp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xd4   dp     sp     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u  ng=1
+xd5   rstg   dn     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd6   rstg   dp     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd7   rstg   dn     nr     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xd8   nr     dp     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* output buffers
+* Each StrongARM output sees one inverter and one detector in both states, so the
+* latch load carries no memory of the last decision.
+xi1   bn     sn     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xi2   bn     sn     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xi3   bp     sp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xi4   bp     sp     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* SR latch, set by bn high
+xl1   srq    bp     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xl2   srq    srqb   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xl3   srq    bp     la     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xl4   la     srqb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xl5   srqb   bn     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xl6   srqb   srq    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xl7   srqb   bn     lb     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xl8   lb     srq    vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* latch output buffers
+xo1   sa     srqb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ keeps the retiming load off the SR latch
+xo2   sa     srqb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xo3   sb     srq    vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xo4   sb     srq    vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* retiming latches, transparent while clk is low
+* Clocked inverters drive q and qb straight, one stage after the clock, to meet the
+* 100 ps from the falling clock edge. The clock devices sit next to the outputs.
+xr1   ra     sa     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4   $ drives DAC1, DAC2 and the decimator
+xr2   qb     clk    ra     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xr3   qb     clkb   rb     vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xr4   rb     sa     vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xr5   ka     qb     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ keeper, weak against xr1 to xr4
+xr6   ka     qb     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xr7   qb     clk    fa     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xr8   fa     ka     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xr9   qb     clkb   ga     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xr10  ga     ka     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+xr11  rc     sb     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xr12  q      clk    rc     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xr13  q      clkb   rd     vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xr14  rd     sb     vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xr15  kb     q      vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xr16  kb     q      vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xr17  q      clk    fb     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xr18  fb     kb     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xr19  q      clkb   gb     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xr20  gb     kb     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+.ends comparator

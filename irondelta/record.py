@@ -1,0 +1,94 @@
+# ==========================================================
+# record.py  periods of a transient loop record
+# ==========================================================
+"""Reads the loop bench's waveform file and samples it once a period."""
+
+import math
+
+import numpy as np
+
+from .spectrum import MeasurementError, integrator_slope, sndr_db
+
+COLUMNS = ("time", "v(d2)", "v(d1)", "v(d0)", "v(xmod.x1p)", "v(xmod.x1n)", "v(xmod.yp)", "v(xmod.yn)", "v(inp)", "v(inn)")
+
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"no waveform file: {error}") from error
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: the header lacks {', '.join(missing)}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: a line is not all numbers ({error})") from error
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 10:
+        raise MeasurementError(f"{path}: {len(rows)} rows do not form a table of {len(header)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: the table holds a value that is not a number")
+    return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+def at(wave, name, times):
+    time = wave["time"]
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise MeasurementError(f"{name} is needed from {times[0]:.4g} s to {times[-1]:.4g} s, the record spans {time[0]:.4g} to {time[-1]:.4g} s")
+    return np.interp(times, time, wave[name])
+
+
+def switching_delay(wave, period, edge, vdd):
+    """Median delay from the sampling edge to a change of d, as a fraction of the period."""
+    time, delays = wave["time"], []
+    for name in ("v(d2)", "v(d1)", "v(d0)"):
+        high = wave[name] > vdd / 2
+        for index in np.flatnonzero(high[1:] != high[:-1]):
+            delays.append(((time[index] - edge) / period) % 1.0)
+    if len(delays) < 8:
+        raise MeasurementError(f"d changed {len(delays)} times in the record; the quantizer is not switching")
+    return float(np.median(delays))
+
+
+def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_scale):
+    """SNDR, peaks and the integrator term of the last length periods after settle.
+
+    Sampling edges are edge + n period. The code decided at edge n is read
+    late in its period; x1 and the input are read at the DAC switching
+    instants that bound the interval in which that code is fed back.
+    """
+    delay = switching_delay(wave, period, edge, vdd)
+    if not 0.3 < delay < 0.9:
+        raise MeasurementError(f"d changes {delay:.2f} T after the sampling edge, outside 0.3 to 0.9 T")
+    periods = np.arange(settle, settle + length)
+    read = edge + (periods + (1 + delay) / 2) * period
+    count = sum((at(wave, name, read) > vdd / 2).astype(int) for name in ("v(d2)", "v(d1)", "v(d0)"))
+    outputs = (2 * count - 3) / 3.0
+
+    instants = edge + (np.arange(settle, settle + length + 1) + delay) * period
+    x1 = at(wave, "v(xmod.x1p)", instants) - at(wave, "v(xmod.x1n)", instants)
+    fine = np.linspace(instants[0], instants[-1], 32 * length + 1)
+    source = at(wave, "v(inp)", fine) - at(wave, "v(inn)", fine)
+    inputs = source[:-1].reshape(length, 32).mean(axis=1) / full_scale
+
+    slope = integrator_slope(np.diff(x1), inputs, outputs)
+    boundary = -(x1[-1] - x1[0]) / slope
+    span = (wave["time"] >= instants[0]) & (wave["time"] <= instants[-1])
+    x1_wave = wave["v(xmod.x1p)"][span] - wave["v(xmod.x1n)"][span]
+    y_wave = wave["v(xmod.yp)"][span] - wave["v(xmod.yn)"][span]
+    y_mid = (wave["v(xmod.yp)"][span] + wave["v(xmod.yn)"][span]) / 2
+    return {
+        "sndr_db": sndr_db(outputs, tone_bin, band_bins, boundary),
+        "sndr_bin0_db": sndr_db(outputs, tone_bin, band_bins, float(np.sum(outputs))),
+        "x1_peak_v": float(np.max(np.abs(x1_wave))),
+        "y_peak_v": float(np.max(np.abs(y_wave))),
+        "y_cm_min_v": float(np.min(y_mid)),
+        "y_cm_max_v": float(np.max(y_mid)),
+        "loop_delay_t": delay,
+        "boundary": boundary,
+        "mean_output": float(np.mean(outputs)),
+        "codes": count,
+    }
