@@ -7,9 +7,11 @@ gmc bench: second-integrator Gm-C with its summing-node load
 * ----------------------------------------------------------
 * supply, bias and references
 * ----------------------------------------------------------
+* The bias feed has its own source so idd_ma is the block alone.
 vdd   vdd   0     {vdd}
-iib   vdd   ib    10u
-rib   vdd   ib    10meg
+vib   vbs   0     {vdd}
+iib   vbs   ib    10u
+rib   vbs   ib    10meg
 
 vrefp refps 0     1.0
 rrefp refps vrefp 50
@@ -41,7 +43,10 @@ rxn   xns   inn   500
 * ----------------------------------------------------------
 * device under test and the summing-node load
 * ----------------------------------------------------------
-xdut  vdd 0 inp inn outp outn vcm ib trim2 trim1 trim0 gmc
+xdut  vdd 0 inp inn pinp pinn vcm ib trim2 trim1 trim0 gmc
+* output pin current monitors
+vop   pinp  outp  0
+von   pinn  outn  0
 
 * C_A1 0.72 pF and DAC2 3 x 98 fF per side, DAC bottoms at a mid code
 xca1p outp  xps   cap_cmim w=21.9u l=21.9u
@@ -156,6 +161,16 @@ let lin = 100*devmax/(gm*0.74)
 let gm_us = gm*1e6
 echo "gm_us = $&gm_us"
 echo "gm_lin_pct = $&lin"
+setplot const
+
+* Gm phase lag at 10 MHz from the output pin currents, y held
+ac lin 1 10meg 10meg
+let gac = (i(vop) - i(von))/2
+let gph = 180/pi*cph(gac)
+let gm_ph10_deg = gph
+let gm_delay_ns = -gph/360/10e6*1e9
+echo "gm_ph10_deg = $&gm_ph10_deg"
+echo "gm_delay_ns = $&gm_delay_ns"
 setplot const
 
 * trim range

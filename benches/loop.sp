@@ -46,17 +46,22 @@ xmod   vdd 0 inp inn clk vrefp vrefn vcm ibias trim2 trim1 trim0 d2 d1 d0 modula
 set num_threads=1
 save v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcmsrc) v(ibias)
 tran 10p 903n
-rusage totcputime
 
 * power over the measured 256 periods
-meas tran pvdd  avg par('-v(vdd)*i(vdd)') from=100n to=900n
-meas tran pvrp  avg par('-1.0*i(vrp)') from=100n to=900n
-meas tran pvrn  avg par('-0.2*i(vrn)') from=100n to=900n
-meas tran pvcm  avg par('-0.6*i(vcmsrc)') from=100n to=900n
-meas tran pbias avg par('1e-5*v(ibias)') from=100n to=900n
+let pdd  = -v(vdd)*i(vdd)
+let prp  = -1.0*i(vrp)
+let prn  = -0.2*i(vrn)
+let pcm  = -0.6*i(vcmsrc)
+let pref = 1e-5*v(ibias)
+meas tran pvdd  avg pdd  from=100n to=900n
+meas tran pvrp  avg prp  from=100n to=900n
+meas tran pvrn  avg prn  from=100n to=900n
+meas tran pvcm  avg pcm  from=100n to=900n
+meas tran pbias avg pref from=100n to=900n
 let power_mw = 1e3*(pvdd + pvrp + pvrn + pvcm + pbias)
+let vdd_mw = 1e3*pvdd
 echo "power_mw = $&power_mw"
-echo "vdd_power_mw = $&{1e3*pvdd}"
+echo "vdd_power_mw = $&vdd_mw"
 
 * waveforms for the post script
 linearize v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn)

@@ -9,7 +9,7 @@ xmb   ib     ib     vss    vss  sg13_lv_nmos w=2u   l=4u    ng=1   $ one third o
 * input pair, degenerated
 xm1   on     inp    sa1    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2   $ weak inversion, area for 3.9 mV/um mismatch
 xm2   op     inn    sa2    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2
-xra   sa1    sa2    vss    rppd w=1u l=28u                         $ 7.5 kOhm, linear past 0.2 V at 20 uA a tail
+xra   sa1    sa2    vss    rppd w=1u l=28u                         $ 7.5 kOhm, 0.15 V at 20 uA keeps the 133 mV thresholds linear
 xt1   sa1    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2   $ 20 uA, long for matching, 0.1 V saturation
 xt2   sa2    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2
 
@@ -59,14 +59,14 @@ xi3   bp     sp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xi4   bp     sp     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * SR latch, set by bn high
-xl1   srq    bp     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xl2   srq    srqb   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xl3   srq    bp     la     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xl4   la     srqb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xl5   srqb   bn     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xl6   srqb   srq    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xl7   srqb   bn     lb     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xl8   lb     srq    vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xl1   srq    bp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xl2   srq    srqb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xl3   srq    bp     la     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2   $ series pull-up sets the decision time at slow_cold
+xl4   la     srqb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xl5   srqb   bn     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xl6   srqb   srq    vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xl7   srqb   bn     lb     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xl8   lb     srq    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 
 * latch output buffers
 xo1   sa     srqb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ keeps the retiming load off the SR latch

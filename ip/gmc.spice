@@ -10,7 +10,7 @@
 * bias input, trim units are single 2u fingers
 xmb0  nb   nb   vss  vss  sg13_lv_nmos w=40u  l=2u   ng=20  $ 10 uA from ib, long against DIBL
 
-* trimmed reference, 7 + 8 T2 + 4 T1 + 2 T0 fingers of about 0.65 uA
+* trimmed reference, 7 + 8 T2 + 4 T1 + 2 T0 fingers of about 0.68 uA
 xmr0  pt   nb   vss  vss  sg13_lv_nmos w=14u  l=2u   ng=7   $ base half of I_C
 xmr2  sw2  nb   vss  vss  sg13_lv_nmos w=16u  l=2u   ng=8   $ trim2, 4/7 of I_C
 xmr1  sw1  nb   vss  vss  sg13_lv_nmos w=8u   l=2u   ng=4   $ trim1, 2/7 of I_C
@@ -63,10 +63,10 @@ xmfb  fn   pf   vdd  vdd  sg13_lv_pmos w=72u  l=0.5u ng=18  $ 45 uA branch curre
 * output cascodes and sinks
 xmca  outp vcp  fp   vdd  sg13_lv_pmos w=48u  l=0.5u ng=12  $ 0.94 uA/um, Vdsat near 0.1 V
 xmcb  outn vcp  fn   vdd  sg13_lv_pmos w=48u  l=0.5u ng=12  $ 0.94 uA/um, Vdsat near 0.1 V
-xmqa  outp vcn  qa   vss  sg13_lv_nmos w=32u  l=0.5u ng=8   $ cascode, the bare sink has only about 30 kOhm
-xmqb  outn vcn  qb   vss  sg13_lv_nmos w=32u  l=0.5u ng=8   $ cascode, the bare sink has only about 30 kOhm
-xmka  qa   cmg  vss  vss  sg13_lv_nmos w=44u  l=0.5u ng=11  $ 45 uA, 5.5x the CMFB diode
-xmkb  qb   cmg  vss  vss  sg13_lv_nmos w=44u  l=0.5u ng=11  $ 45 uA, 5.5x the CMFB diode
+xmqa  outp vcn  qa   vss  sg13_lv_nmos w=32u  l=0.5u ng=8   $ cascode, a bare sink gives only about 30 kOhm
+xmqb  outn vcn  qb   vss  sg13_lv_nmos w=32u  l=0.5u ng=8   $ cascode, a bare sink gives only about 30 kOhm
+xmka  qa   cmg  vss  vss  sg13_lv_nmos w=44u  l=0.5u ng=11  $ 45 uA, 4.7x the CMFB diode
+xmkb  qb   cmg  vss  vss  sg13_lv_nmos w=44u  l=0.5u ng=11  $ 45 uA, 4.7x the CMFB diode
 
 .ends gmc_core
 
@@ -75,30 +75,32 @@ xmkb  qb   cmg  vss  vss  sg13_lv_nmos w=44u  l=0.5u ng=11  $ 45 uA, 5.5x the CM
 * ----------------------------------------------------------
 .subckt gmc_cmfb vdd vss senp senn vcm nb pf vcp vcn cmg
 
-* pairs, sense side 1.6x wide to sit y below vcm
-xma1  ps   senp ta   vss  sg13_lv_nmos w=6.5u l=0.5u ng=2   $ weak inversion at 2.5 uA
+* pairs, sense side 1.75x wide to sit y below vcm
+xma1  ps   senp ta   vss  sg13_lv_nmos w=7u   l=0.5u ng=2   $ weak inversion at 2.5 uA
 xma2  cmt  vcm  ta   vss  sg13_lv_nmos w=4u   l=0.5u ng=1   $ narrower reference side sets the y offset
-xmb1  ps   senn tb   vss  sg13_lv_nmos w=6.5u l=0.5u ng=2   $ weak inversion at 2.5 uA
+xmb1  ps   senn tb   vss  sg13_lv_nmos w=7u   l=0.5u ng=2   $ weak inversion at 2.5 uA
 xmb2  cmt  vcm  tb   vss  sg13_lv_nmos w=4u   l=0.5u ng=1   $ narrower reference side sets the y offset
-xmta  ta   nb   vss  vss  sg13_lv_nmos w=20u  l=2u   ng=10  $ 5 uA tail
-xmtb  tb   nb   vss  vss  sg13_lv_nmos w=20u  l=2u   ng=10  $ 5 uA tail
+xmta  ta   nb   vss  vss  sg13_lv_nmos w=24u  l=2u   ng=12  $ 6 uA tail
+xmtb  tb   nb   vss  vss  sg13_lv_nmos w=24u  l=2u   ng=12  $ 6 uA tail
 
 * sense current mirrored onto the control node
-xmps  ps   ps   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   $ 5 uA diode
+xmps  ps   ps   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   $ 6 uA diode
 xmpm  cmt  ps   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   $ 1:1 mirror
-xmpi  iq   pf   vdd  vdd  sg13_lv_pmos w=13.5u l=0.5u ng=3  $ standing current, sink/4 at balance
+xmpi  iq   pf   vdd  vdd  sg13_lv_pmos w=13.5u l=0.5u ng=3  $ standing current, about 1/5 of a sink
 xmpj  cmt  vcp  iq   vdd  sg13_lv_pmos w=10u  l=0.5u ng=2   $ cascode, same Vds as the fixed top source
 
 * Lift the pair drains 0.27 V above the diode so the vcm-side pair stays saturated at fast_hot.
 xrl   cmt  cmg  vss  rppd w=0.5u l=58u                        $ 30 kOhm
-xmdc  cmg  vcn  mdd  vss  sg13_lv_nmos w=8u   l=0.5u ng=2   $ cascode, gives the diode the sink's Vds
-xmd   mdd  cmg  vss  vss  sg13_lv_nmos w=8u   l=0.5u ng=2   $ 1/5.5 of one output sink
+xcl   cmt  cmg  cap_cmim w=8.2u l=8.2u                       $ 100 fF, bypasses the shift so cmt adds no pole
+xmdc  cmg  vcn  mdd  vss  sg13_lv_nmos w=9.4u l=0.5u ng=2   $ cascode, gives the diode the sink's Vds
+xmd   mdd  cmg  vss  vss  sg13_lv_nmos w=9.4u l=0.5u ng=2   $ 1/4.7 of one output sink
 
 .ends gmc_cmfb
 
 * ----------------------------------------------------------
 * top
 * ----------------------------------------------------------
+* The CMFB is a separate subcircuit so a testbench can open the CM loop at its sense gates.
 .subckt gmc vdd vss inp inn outp outn vcm ib trim2 trim1 trim0
 xcore vdd vss inp inn outp outn vcm ib trim2 trim1 trim0 pf vcp vcn cmg gmc_core
 xcmfb vdd vss outp outn vcm ib pf vcp vcn cmg gmc_cmfb

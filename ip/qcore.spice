@@ -4,12 +4,12 @@
 .subckt qcore vdd vss yp yn vrefp vrefn clk ib d2 d1 d0 d2b d1b d0b
 
 * clock buffers
-* clkbi is the first stage itself, so it leads clki by one inverter and the
+* clkbi is the first stage itself, so it switches one inverter ahead of clki and the
 * retiming latches close before any StrongARM can resolve.
-xb1   clkbi  clk    vss    vss  sg13_lv_nmos w=8u   l=0.13u ng=4   $ fan-out 2.5 into xb3, xb4 and the latches
-xb2   clkbi  clk    vdd    vdd  sg13_lv_pmos w=16u  l=0.13u ng=8
-xb3   clki   clkbi  vss    vss  sg13_lv_nmos w=16u  l=0.13u ng=8   $ three StrongARM tails, precharge and latches
-xb4   clki   clkbi  vdd    vdd  sg13_lv_pmos w=32u  l=0.13u ng=16
+xb1   clkbi  clk    vss    vss  sg13_lv_nmos w=16u  l=0.13u ng=8   $ fan-out 2 into xb3, xb4 and the latches
+xb2   clkbi  clk    vdd    vdd  sg13_lv_pmos w=32u  l=0.13u ng=16
+xb3   clki   clkbi  vss    vss  sg13_lv_nmos w=24u  l=0.13u ng=12   $ three StrongARM tails, precharge and latches
+xb4   clki   clkbi  vdd    vdd  sg13_lv_pmos w=48u  l=0.13u ng=24
 
 * thresholds
 xlad  vrefp  vrefn  t5     t6     t7     ladder

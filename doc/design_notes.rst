@@ -1,0 +1,118 @@
+============================
+iron-delta design notes
+============================
+
+1. Design failures
+==================
+
+Each failure met while the blocks were designed is listed below with its
+cause and its fix. Figures name the bench and corner that printed them.
+
+1.1 First integrator OTA
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The operating point of the ota bench failed (singular matrix at y).
+     - The summing node had capacitors only, so it had no DC path.
+     - The testbench gives y a 1 MOhm path to vcm, an estimate of the
+       Gm-C output resistance.
+   * - Output common mode at 0.550 V instead of 0.600 V.
+     - Half of the first-stage load was a fixed mirror whose devices sat
+       at unequal Vds, 15 to 20% off.
+     - The CMFB sets the whole first-stage load, its tail runs at the main
+       tail's current density, and the NMOS mirrors use L = 1 um.
+   * - CM loop phase margin of 23 deg.
+     - The CMFB mirror (L = 0.5 um, ratio 4) put a pole near 100 MHz at
+       its control node.
+     - L = 0.26 um, ratio 2, and rppd degeneration between split CMFB
+       tails.
+   * - CM phase margin fell to 37 to 41 deg when Cc was cut from 0.9 pF to
+       0.45 pF.
+     - The same control-node pole.
+     - The same degeneration and ratio.
+   * - DC gain 38.5 dB at fast_hot.
+     - The input pair was close to triode (Vds 0.14 V).
+     - Second-stage driver at L = 0.13 um, whose higher threshold lifts the
+       first-stage output, and input pair at L = 0.4 um (41.9 dB).
+   * - A PMOS-driver output stage gave only 41.9 dB at slow_hot and
+       2.39 mA at tt.
+     - Its headroom at 1.08 V.
+     - Rejected in favour of the NMOS driver.
+   * - The ota bench printed a CM phase margin of 384 deg for a design
+       with the Miller capacitors cut to a quarter.
+     - ngspice's continuous phase (cph) unwraps past 180 deg.
+     - The margins are folded into (-180, 180], which reads 24.5 deg for
+       that design.
+
+1.2 Second integrator Gm-C
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Mirror currents 40 to 46% high.
+     - Strong DIBL of sg13_lv_nmos in weak inversion, +46% from 0.25 to
+       0.75 V of Vds at L = 1 um.
+     - L = 2 um in the mirror bank, the tail copy under a replica input
+       device, PMOS cascodes on the reference copies.
+   * - y stuck at 0.48 V.
+     - Those current errors exceeded the CMFB's 2.5 uA range.
+     - 6 uA CMFB tails, Vds-matched copies and a cascoded CMFB diode.
+   * - y common mode 50 mV low at fast_hot.
+     - The vcm-side CMFB devices entered triode.
+     - A 30 kOhm rppd level shift above the diode, bypassed by 100 fF,
+       which also raised the CM margin from 51 to 58 deg at tt.
+   * - Integrator DC gain of 12 dB, leak pole near 4 MHz.
+     - A bare NMOS sink gives about 30 kOhm on y.
+     - Cascoded NMOS sinks (28 to 31 dB).
+   * - Cascoding the CMFB diode cut the CM margin to 37 deg.
+     - An added pole in the CM loop.
+     - The bypass capacitor above and a diode-to-sink ratio of 4.7
+       (52 to 58 deg).
+   * - The gmc bench crawled at 1 ps steps and never applied its trim
+       codes.
+     - The 1 GH loop-break parts stayed in the transient, and vectors
+       made with $& are lost after setplot.
+     - The break parts are altered to 1 nH and 1 fF before the transient,
+       and the codes are copied into shell variables.
+
+1.3 DAC1 and supply rejection
+-----------------------------
+
+The psr row (at least 40 dB at 2.5 MHz, worst of 30 mismatch samples at
+tt) took three recorded attempts, each from the psr bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt and figure
+     - Cause
+     - Fix
+   * - 1: 27.0 to 27.7 dB. The bench itself first railed x1.
+     - The held code puts one more unit on vgn than on vgp, and each unit
+       follows the supply through the bias block's NMOS mirror and its
+       own output conductance. The bench had no DC path across C1.
+     - A DC servo across C1 in the bench (20 kOhm in series with 10 H,
+       open at 2.5 MHz), then a cascode on the bias block's DAC1 mirror.
+   * - 2: 33.6 to 34.1 dB.
+     - The units' own output conductance, with triode switches.
+     - The switches are driven to a bias level (vcas) so they saturate and
+       cascode the units.
+   * - 3: 40.1 to 41.1 dB, met.
+     - A first vcas at a quarter of the unit density left the units at
+       Vsd 0.2 V and 28 uA at slow_cold, and the bias cascode starved the
+       mirror (8.7 uA into DAC1).
+     - vcas from a replica at a sixth of the unit density, units 144/4 um,
+       a long narrow cascode-bias diode in the bias block (31.8 uA units
+       at slow_cold).
