@@ -44,7 +44,7 @@ xmod   vdd 0 inp inn clk vrefp vrefn vcm ibias trim2 trim1 trim0 d2 d1 d0 modula
 
 .control
 set num_threads=1
-save v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcmsrc) v(ibias)
+save v(vdd) v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcmsrc) v(ibias)
 tran 10p 903n
 
 * power over the measured 256 periods

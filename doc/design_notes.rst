@@ -86,7 +86,48 @@ cause and its fix. Figures name the bench and corner that printed them.
      - The break parts are altered to 1 nH and 1 fF before the transient,
        and the codes are copied into shell variables.
 
-1.3 DAC1 and supply rejection
+1.3 Quantizer core
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With +7 mV at the preamplifier output, d2 kept its old value
+       (hysteresis).
+     - The NAND SR latch loaded the StrongARM outputs unequally, depending
+       on its state.
+     - Identical inverter buffers on both StrongARM outputs, feeding a NOR
+       SR latch.
+   * - d changed 276 ps after the falling clock at tt.
+     - A transmission-gate retiming latch behind a three-stage clkb path
+       and a small output inverter.
+     - Clocked-inverter outputs with the clock devices next to the output,
+       clkb from the first buffer stage (96 ps at tt, 145 ps at the slow
+       corners, still over the 100 ps budget).
+   * - Decision time rose from 0.53 to 0.63 ns at tt.
+     - The retiming stage loaded the SR latch directly.
+     - Buffer inverters between the SR latch and the retiming stage
+       (0.519 ns).
+   * - The thresholds deck stopped with RHS "mid" invalid.
+     - Vectors made with let after a tran belong to that plot and vanish at
+       the next tran.
+     - The search state is kept in the const plot and passed in string
+       variables.
+   * - An idle-current run drew 50.6 uA from VREFP.
+     - With the clock held low from t = 0 the SR latches stayed at their
+       metastable operating point, so d sat mid-rail and the DAC2 switches
+       conducted between the references.
+     - Two clock periods run before the clock stops (33.6 uA, the ladder
+       alone).
+   * - The preamplifier reset left 25% of the output.
+     - Two PMOS in series, left from a dropped XOR scheme.
+     - One 2 um PMOS (13% left).
+
+1.4 DAC1 and supply rejection
 -----------------------------
 
 The psr row (at least 40 dB at 2.5 MHz, worst of 30 mismatch samples at
