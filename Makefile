@@ -15,12 +15,12 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner loop and its spectrum plot
-sim:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+sim: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 	$(PYTHON) doc/plot_spectrum.py $(SIMDIR).loop/spec/loop/$(CORNER)/loop_wave.txt doc/loop_spectrum_$(CORNER).png
 
 # one bench at one corner: make bench BENCH=ota CORNER=slow_cold

@@ -28,8 +28,8 @@ vclk  clk_s  0      pulse(0 {vdd} 0.5n 50p 50p 1.5125n 3.125n)
 rclk  clk_s  clk    50
 
 * summing node at the level under test
-* The 50 Ohm source removes the DAC2 step of the first decision before the second
-* rising edge, whose decision is the one read.
+* Only the first decision (edge at 0.5 ns) is read, so the DAC2 kick into the
+* 50 Ohm references of an earlier decision never shifts the thresholds.
 vyp   yp_s   0      {0.575 + vin/2}
 vyn   yn_s   0      {0.575 - vin/2}
 ryp   yp_s   yp     50
@@ -55,7 +55,7 @@ save xdut.t5 xdut.t7 xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq
 * ideal thresholds from the ladder as simulated
 * Search state stays in the const plot and crosses from each transient as a string,
 * because every tran opens a new plot.
-tran 5p 4.9n
+tran 5p 1.8n
 if length(time) < 10
   quit 1
 end
@@ -78,7 +78,7 @@ while k < 3
     let mid = (lo + hi) / 2
     alterparam vin=$&mid
     reset
-    tran 5p 4.9n
+    tran 5p 1.8n
     if length(time) < 10
       quit 1
     end

@@ -157,3 +157,56 @@ tt) took three recorded attempts, each from the psr bench.
      - vcas from a replica at a sixth of the unit density, units 144/4 um,
        a long narrow cascode-bias diode in the bias block (31.8 uA units
        at slow_cold).
+
+1.5 Loop and quantizer benches
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first loop run gave no power figure, which voided all of its
+       rows.
+     - par() expressions are not accepted by meas inside .control, and
+       v(vdd) was not among the saved vectors.
+     - The powers are let vectors of saved nodes, averaged by meas.
+   * - The thresholds bench took 3.5 to 4.6 minutes a sample, over its
+       3-minute budget.
+     - Each of the 25 transients ran to the second decision (4.9 ns).
+     - Only the first decision is read (1.8 ns). 2.0 minutes a sample on
+       an idle machine (tt, sample 3). Its thresholds moved by 0.94 mV,
+       which is the DAC2 kick of the first decision into the bench's
+       50 Ohm references, left in the second decision.
+
+2. Budgets not met
+==================
+
+The rows of the specification are met as listed in the README, but three
+block budgets of the plan are not. None of them is a row, and the loop
+converts at every corner with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Budget
+     - Figure
+     - Note
+   * - d changes within 100 ps of the falling clock edge
+     - 145 ps at slow_cold and slow_hot (quantizer bench)
+     - The rising output waits for the second clock stage and a PMOS stack
+       into about 40 fF. The loop delay stays within its 0.55 T budget
+       (0.517 to 0.544 T in the loop bench).
+   * - Preamplifier lag at most 60 ps
+     - about 180 ps at tt (time constant read off a transient)
+     - Set by the 9 kOhm loads and about 35 fF. Five times the current, or
+       smaller devices with more offset, would be needed.
+   * - Gm-C trim over plus or minus 50% of the bias
+     - the bias moves by that much, Gm by -16% and +5% at tt (gmc bench,
+       gm_min_us and gm_max_us)
+     - The pair runs in weak inversion with its degeneration, so Gm follows
+       the bias at about 0.15 of its rate. At slow_hot Gm is 47.3 uS at the
+       mid code and 50.4 uS at code 111, short of the 56 uS target.

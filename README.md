@@ -22,7 +22,50 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with its worst figure and corner, from `signoff run signoff/iron_delta.toml` on commit 746c903 (2026-12-19, 40 minutes on 8 cores, verdict SIGNOFF OPEN). Every transistor figure is from the schematic with estimated wire loads. No layout is drawn yet, so no row is extracted.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| decision_time | <= 1.1 ns | 0.907 ns | slow_cold | met on the schematic |
+| threshold_error | <= 30 mV | 19.5 mV | tt, worst of 30 samples | met on the schematic |
+| ota_ugf | >= 250 MHz | 508 MHz | slow_hot | met |
+| ota_pm | >= 55 deg | 75.1 deg | slow_cold | met |
+| ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | met |
+| gm_cm_pm | >= 45 deg | 52.3 deg | fast_hot | met |
+| psr | >= 40 dB | 40.07 dB | tt, worst of 30 samples | met |
+| psr_stretch | >= 50 dB | 40.07 dB | tt, worst of 30 samples | missed (stretch, gates nothing) |
+| sndr_typical | >= 40 dB | 47.9 dB | tt | met |
+| sndr | >= 40 dB | 40.9 dB | slow_cold | met |
+| power | <= 10 mW | 4.06 mW | tt | met |
+| model_agreement | <= 5 dB | none | | pending, the model is not built |
+| model_sndr | >= 46 dB | none | | pending, the model is not built |
+| model_sndr_stretch | >= 50 dB | none | | not built (stretch) |
+| decimator_bench | 0 mismatches | none | | pending, the decimator is not built |
+| decimator_reset | 0 unknown outputs | none | | pending, the decimator is not built |
+| flow_setup | >= 0 ns | none | | pending, the flow is not built |
+| flow_hold | >= 0 ns | none | | pending, the flow is not built |
+| flow_violations | 0 | none | | pending, the flow is not built |
+
+The project adds two rows of its own, from the second reading of the plan (doc/design_review.rst), in the same run.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| sndr_lowrc_low_supply | >= 40 dB | 45.8 dB | fast_hot process, R and C, at 1.08 V | met |
+| sndr_mismatch | >= 40 dB | 47.0 dB | tt, worst of 2 samples | met |
+
+The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to the DAC switching, in periods).
+
+| Corner | SNDR | x1 peak | y peak | Loop delay | Power | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 47.9 dB | 0.436 V | 0.418 V | 0.523 T | 4.06 mW | 21.6 min |
+| slow_cold | 40.9 dB | 0.384 V | 0.392 V | 0.544 T | 3.05 mW | 21.6 min |
+| slow_hot | 44.8 dB | 0.342 V | 0.363 V | 0.533 T | 3.22 mW | 21.5 min |
+| fast_hot | 43.4 dB | 0.713 V | 0.568 V | 0.517 T | 5.15 mW | 22.5 min |
+| fast_hot at 1.08 V | 45.8 dB | 0.678 V | 0.452 V | 0.528 T | 3.70 mW | 22.2 min |
+
+The CPU time is the wall time of each single-threaded ngspice run while eight ran at once.
+
+![Output spectrum at tt](doc/loop_spectrum_tt.png)
 
 ## 2 Blocks
 
@@ -54,8 +97,8 @@ A fresh machine needs the tools listed below, which the CI script checks.
 
 Two commands set the project up and exercise it:
 
-    make setup test   # installs the Python packages and runs the measurement tests
-    make sim          # runs the typical-corner loop and writes doc/loop_spectrum_tt.png
+    make test   # installs the Python packages and runs the measurement tests
+    make sim    # runs the typical-corner loop (about 22 minutes) and writes doc/loop_spectrum_tt.png
 
 `make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner, and
 `make signoff` runs the whole sign-off, as CI does (.ci/run). Rows that are
