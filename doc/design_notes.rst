@@ -177,7 +177,8 @@ tt) took three recorded attempts, each from the psr bench.
        3-minute budget.
      - Each of the 25 transients ran to the second decision (4.9 ns).
      - Only the first decision is read (1.8 ns). 2.0 minutes a sample on
-       an idle machine (tt, sample 3). Its thresholds moved by 0.94 mV,
+       an idle machine (tt, sample 3), 1.9 to 2.2 minutes in the CI run of
+       commit 2fd9083. Its thresholds moved by 0.94 mV,
        which is the DAC2 kick of the first decision into the bench's
        50 Ohm references, left in the second decision.
 
@@ -199,7 +200,7 @@ converts at every corner with them.
      - 145 ps at slow_cold and slow_hot (quantizer bench)
      - The rising output waits for the second clock stage and a PMOS stack
        into about 40 fF. The loop delay stays within its 0.55 T budget
-       (0.517 to 0.544 T in the loop bench).
+       (0.517 to 0.544 T in the loop bench, CI run of commit 2fd9083).
    * - Preamplifier lag at most 60 ps
      - about 180 ps at tt (time constant read off a transient)
      - Set by the 9 kOhm loads and about 35 fF. Five times the current, or

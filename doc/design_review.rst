@@ -124,7 +124,7 @@ table gives what a simulation showed and what was done.
      - serious
      - A loop run at fast_hot process, R and C with the supply at 1.08 V.
        The case did not hold on transistors. In the signoff run of commit
-       746c903 the loop converted at 45.8 dB
+       2fd9083 the loop converted at 45.8 dB
        with x1 at 0.678 V and y at 0.452 V differential peak, so no swing
        was rescaled.
      - row sndr_lowrc_low_supply of signoff/iron_delta.toml
@@ -139,5 +139,5 @@ table gives what a simulation showed and what was done.
      - tests/test_spectrum.py (offset cases, where the ideal loop with that
        offset reads 50.5 dB and bin 0 subtraction 23.8 dB), row
        sndr_mismatch of signoff/iron_delta.toml (signoff run of commit
-       746c903: 47.0 and 48.1 dB, where
+       2fd9083: 47.0 and 48.1 dB, where
        bin 0 subtraction read 43.3 and 42.0 dB)

@@ -22,7 +22,7 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from `signoff run signoff/iron_delta.toml` on commit 746c903 (2026-12-19, 40 minutes on 8 cores, verdict SIGNOFF OPEN). Every transistor figure is from the schematic with estimated wire loads. No layout is drawn yet, so no row is extracted.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 2fd9083 (2026-12-19, 31 minutes on 8 cores, verdict SIGNOFF OPEN). Every transistor figure is from the schematic with estimated wire loads. No layout is drawn yet, so no row is extracted.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -57,13 +57,13 @@ The loop bench prints more than its rows. Its figures at each corner, from the s
 
 | Corner | SNDR | x1 peak | y peak | Loop delay | Power | CPU time |
 |---|---|---|---|---|---|---|
-| tt | 47.9 dB | 0.436 V | 0.418 V | 0.523 T | 4.06 mW | 21.6 min |
-| slow_cold | 40.9 dB | 0.384 V | 0.392 V | 0.544 T | 3.05 mW | 21.6 min |
-| slow_hot | 44.8 dB | 0.342 V | 0.363 V | 0.533 T | 3.22 mW | 21.5 min |
-| fast_hot | 43.4 dB | 0.713 V | 0.568 V | 0.517 T | 5.15 mW | 22.5 min |
-| fast_hot at 1.08 V | 45.8 dB | 0.678 V | 0.452 V | 0.528 T | 3.70 mW | 22.2 min |
+| tt | 47.9 dB | 0.436 V | 0.418 V | 0.523 T | 4.06 mW | 18.1 min |
+| slow_cold | 40.9 dB | 0.384 V | 0.392 V | 0.544 T | 3.05 mW | 19.0 min |
+| slow_hot | 44.8 dB | 0.342 V | 0.363 V | 0.533 T | 3.22 mW | 19.6 min |
+| fast_hot | 43.4 dB | 0.713 V | 0.568 V | 0.517 T | 5.15 mW | 19.4 min |
+| fast_hot at 1.08 V | 45.8 dB | 0.678 V | 0.452 V | 0.528 T | 3.70 mW | 18.5 min |
 
-The CPU time is the wall time of each single-threaded ngspice run while eight ran at once.
+The CPU time is the wall time of each single-threaded ngspice run while up to eight ran at once. The thresholds bench took 1.9 to 2.2 minutes a sample in the same run.
 
 ![Output spectrum at tt](doc/loop_spectrum_tt.png)
 
