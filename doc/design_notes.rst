@@ -131,7 +131,9 @@ cause and its fix. Figures name the bench and corner that printed them.
 -----------------------------
 
 The psr row (at least 40 dB at 2.5 MHz, worst of 30 mismatch samples at
-tt) took three recorded attempts, each from the psr bench.
+tt) took three recorded attempts. Each figure below is the range of the 30
+samples printed by ``signoff sim signoff/iron_delta.toml psr --corner tt``
+after the change. The CI run of commit 2fd9083 read 40.07 to 41.18 dB.
 
 .. list-table::
    :header-rows: 1
