@@ -6,24 +6,15 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from irondelta.record import measure, read_wave
+from irondelta.record import measure_loop, read_wave
 from irondelta.spectrum import MeasurementError
-
-PERIOD = 3.125e-9
-EDGE = 25e-12
-SETTLE = 32
-LENGTH = 256
-TONE_BIN = 3
-BAND_BINS = 8
-FULL_SCALE = 0.5
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        figures = measure(read_wave(os.path.join(folder, "loop_wave.txt")), PERIOD, EDGE, SETTLE, LENGTH,
-                          vdd, TONE_BIN, BAND_BINS, FULL_SCALE)
+        figures = measure_loop(read_wave(os.path.join(folder, "loop_wave.txt")), vdd)
     except MeasurementError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,11 @@ iron-delta design notes
 ==================
 
 Each failure met while the blocks were designed is listed below with its
-cause and its fix. Figures name the bench and corner that printed them.
+cause and its fix. The figures of sections 1.1 to 1.3 describe intermediate
+versions of each block, not the committed one. They were printed by the
+block's own bench (ota, gmc, quantizer or thresholds) at tt unless a corner
+is named, or, where marked, by a scratch deck of the same block that is not
+kept in the project.
 
 1.1 First integrator OTA
 ------------------------
@@ -62,7 +66,7 @@ cause and its fix. Figures name the bench and corner that printed them.
      - Fix
    * - Mirror currents 40 to 46% high.
      - Strong DIBL of sg13_lv_nmos in weak inversion, +46% from 0.25 to
-       0.75 V of Vds at L = 1 um.
+       0.75 V of Vds at L = 1 um (scratch deck).
      - L = 2 um in the mirror bank, the tail copy under a replica input
        device, PMOS cascodes on the reference copies.
    * - y stuck at 0.48 V.
@@ -117,13 +121,13 @@ cause and its fix. Figures name the bench and corner that printed them.
        the next tran.
      - The search state is kept in the const plot and passed in string
        variables.
-   * - An idle-current run drew 50.6 uA from VREFP.
+   * - An idle-current run (scratch deck) drew 50.6 uA from VREFP.
      - With the clock held low from t = 0 the SR latches stayed at their
        metastable operating point, so d sat mid-rail and the DAC2 switches
        conducted between the references.
      - Two clock periods run before the clock stops (33.6 uA, the ladder
        alone).
-   * - The preamplifier reset left 25% of the output.
+   * - The preamplifier reset left 25% of the output (scratch deck).
      - Two PMOS in series, left from a dropped XOR scheme.
      - One 2 um PMOS (13% left).
 
@@ -199,17 +203,19 @@ converts at every corner with them.
      - Figure
      - Note
    * - d changes within 100 ps of the falling clock edge
-     - 145 ps at slow_cold and slow_hot (quantizer bench)
+     - 145 ps at slow_cold and slow_hot (quantizer bench, CI run of commit
+       2fd9083)
      - The rising output waits for the second clock stage and a PMOS stack
        into about 40 fF. The loop delay stays within its 0.55 T budget
        (0.517 to 0.544 T in the loop bench, CI run of commit 2fd9083).
    * - Preamplifier lag at most 60 ps
-     - about 180 ps at tt (time constant read off a transient)
+     - about 180 ps at tt (time constant read off a scratch transient of
+       the committed comparator)
      - Set by the 9 kOhm loads and about 35 fF. Five times the current, or
        smaller devices with more offset, would be needed.
    * - Gm-C trim over plus or minus 50% of the bias
      - the bias moves by that much, Gm by -16% and +5% at tt (gmc bench,
-       gm_min_us and gm_max_us)
+       gm_min_us and gm_max_us, CI run of commit 2fd9083)
      - The pair runs in weak inversion with its degeneration, so Gm follows
        the bias at about 0.15 of its rate. At slow_hot Gm is 47.3 uS at the
        mid code and 50.4 uS at code 111, short of the 56 uS target.

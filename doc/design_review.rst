@@ -136,8 +136,9 @@ table gives what a simulation showed and what was done.
      - The term is computed from the change of x1 over the record, sampled
        at the DAC switching instants and scaled by a least-squares fit of
        the integrator, instead of from bin 0.
-     - tests/test_spectrum.py (offset cases, where the ideal loop with that
-       offset reads 50.5 dB and bin 0 subtraction 23.8 dB), row
+     - tests/test_spectrum.py (offset cases; measure() on the test's ideal
+       record with that offset printed 50.5 dB, and 23.8 dB with bin 0
+       subtracted, while the test itself asserts above 45 and below 30), row
        sndr_mismatch of signoff/iron_delta.toml (signoff run of commit
        2fd9083: 47.0 and 48.1 dB, where
        bin 0 subtraction read 43.3 and 42.0 dB)

@@ -16,15 +16,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from irondelta.record import measure, read_wave
+from irondelta.record import LENGTH, PERIOD, measure_loop, read_wave
 from irondelta.spectrum import MeasurementError
-
-PERIOD, EDGE, SETTLE, LENGTH = 3.125e-9, 25e-12, 32, 256
 
 
 def main(wave_path, png_path):
     try:
-        figures = measure(read_wave(wave_path), PERIOD, EDGE, SETTLE, LENGTH, float(os.environ.get("VDD", "1.2")), 3, 8, 0.5)
+        figures = measure_loop(read_wave(wave_path), float(os.environ.get("VDD", "1.2")))
     except MeasurementError as error:
         print(f"plot_spectrum: {error}", file=sys.stderr)
         return 1

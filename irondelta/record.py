@@ -9,6 +9,15 @@ import numpy as np
 
 from .spectrum import MeasurementError, integrator_slope, sndr_db
 
+# loop bench stimulus and record
+PERIOD     = 3.125e-9
+EDGE       = 25e-12
+SETTLE     = 32
+LENGTH     = 256
+TONE_BIN   = 3
+BAND_BINS  = 8
+FULL_SCALE = 0.5
+
 COLUMNS = ("time", "v(d2)", "v(d1)", "v(d0)", "v(xmod.x1p)", "v(xmod.x1n)", "v(xmod.yp)", "v(xmod.yn)", "v(inp)", "v(inn)")
 
 
@@ -92,3 +101,8 @@ def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_s
         "mean_output": float(np.mean(outputs)),
         "codes": count,
     }
+
+
+def measure_loop(wave, vdd):
+    """measure() with the loop bench's clock, tone and record length."""
+    return measure(wave, PERIOD, EDGE, SETTLE, LENGTH, vdd, TONE_BIN, BAND_BINS, FULL_SCALE)
