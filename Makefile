@@ -6,8 +6,11 @@ CONFIG  := signoff/iron_delta.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 SIMDIR  := build/signoff/iron_delta.sim
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+QCORE_GDS      := build/layout/qcore.gds
+QCORE_PNG      := doc/qcore_layout.png
 
-.PHONY: all setup test sim bench signoff plots clean
+.PHONY: all setup test sim bench crossed signoff plots clean layout qcore
 
 all: test
 
@@ -27,8 +30,21 @@ sim: setup
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# short block benches at the crossed corners, outside CI
+CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_mos_low_rc,fast_mos_high_rc
+crossed:
+	signoff sim benches/crossed.toml ota gmc quantizer psr dac1 --corner $(CROSSED) --samples 0
+	signoff sim benches/crossed.toml thresholds --corner $(CROSSED) --samples 2
+
 signoff:
 	signoff run $(CONFIG)
+
+# drawn quantizer core: GDS for sign-off and the datasheet's PNG
+layout:
+	$(KLAYOUT_PYTHON) layout/qcore.py $(QCORE_GDS) $(QCORE_PNG)
+
+qcore: layout
+	signoff run signoff/qcore.toml
 
 clean:
 	rm -rf build

@@ -161,6 +161,7 @@ let lin = 100*devmax/(gm*0.74)
 let gm_us = gm*1e6
 echo "gm_us = $&gm_us"
 echo "gm_lin_pct = $&lin"
+set gmv = "$&gm_us"
 setplot const
 
 * Gm phase lag at 10 MHz from the output pin currents, y held
@@ -173,6 +174,18 @@ echo "gm_ph10_deg = $&gm_ph10_deg"
 echo "gm_delay_ns = $&gm_delay_ns"
 setplot const
 
+* summing-node capacitance per side, y driven differentially so the CMFB stays out
+alter vdiff ac = 0
+alter @vhp[acmag] = 1
+alter @vhn[acmag] = 1
+alter @vhn[acphase] = 180
+ac lin 1 100meg 100meg
+let ct = abs(imag(i(vhp)))/(2*pi*100e6)
+let c_t_pf = ct*1e12
+echo "c_t_pf = $&c_t_pf"
+set ctv = "$&ct"
+setplot const
+
 * trim range
 alter vt2 dc = 0
 alter vt1 dc = 0
@@ -180,6 +193,7 @@ alter vt0 dc = 0
 dc vdiff -0.01 0.01 0.005
 let gmin = 1e6*((i(vhp)[4] - i(vhn)[4]) - (i(vhp)[0] - i(vhn)[0]))/2/0.02
 echo "gm_min_us = $&gmin"
+set gminv = "$&gmin"
 setplot const
 alter vt2 dc = $vsupv
 alter vt1 dc = $vsupv
@@ -187,5 +201,14 @@ alter vt0 dc = $vsupv
 dc vdiff -0.01 0.01 0.005
 let gmax = 1e6*((i(vhp)[4] - i(vhn)[4]) - (i(vhp)[0] - i(vhn)[0]))/2/0.02
 echo "gm_max_us = $&gmax"
+
+* Gm T / C_T at codes 000, 100 and 111, the trim table
+let ctn = $ctv
+let gm_t_ct_000 = $gminv*1e-6*3.125e-9/ctn
+let gm_t_ct_100 = $gmv*1e-6*3.125e-9/ctn
+let gm_t_ct_111 = gmax*1e-6*3.125e-9/ctn
+echo "gm_t_ct_000 = $&gm_t_ct_000"
+echo "gm_t_ct_100 = $&gm_t_ct_100"
+echo "gm_t_ct_111 = $&gm_t_ct_111"
 .endc
 .end

@@ -8,6 +8,9 @@
 .param fin   = 3.75meg
 .param apeak = 0.125
 .param tstop = 903n
+.param tone_phase = 0
+.param print_step = 10p
+.csparam tstep = {print_step}
 
 * supply and references
 vdd    vdd   0      {vdd}
@@ -28,8 +31,8 @@ vclk   ck    0      pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk   ck    clk    50
 
 * input tone, 50 Ohm per side
-vinp   sp    0      sin(0.6 {apeak} {fin})
-vinn   sn    0      sin(0.6 {-apeak} {fin})
+vinp   sp    0      sin(0.6 {apeak} {fin} 0 0 {tone_phase})
+vinn   sn    0      sin(0.6 {-apeak} {fin} 0 0 {tone_phase})
 rinp   sp    inp    50
 rinn   sn    inn    50
 
@@ -45,7 +48,7 @@ xmod   vdd 0 inp inn clk vrefp vrefn vcm ibias trim2 trim1 trim0 d2 d1 d0 modula
 .control
 set num_threads=1
 save v(vdd) v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcmsrc) v(ibias)
-tran 10p 903n
+tran $&tstep 903n
 
 * power over the measured 256 periods
 let pdd  = -v(vdd)*i(vdd)

@@ -131,6 +131,41 @@ kept in the project.
      - Two PMOS in series, left from a dropped XOR scheme.
      - One 2 um PMOS (13% left).
 
+   * - A d line held by its keeper rose 118 mV above VDD and fell 71 mV
+       below 0 V at every rising clock edge at slow_cold (scratch deck of
+       qcore with y at a high impedance behind C_A1).
+     - The 8 um PMOS and 4 um NMOS clock devices sit next to the output and
+       dump their channel charge into d as they turn off, and only the
+       0.3 um keeper restores the line.
+     - Not fixed. Clocked inverters into inner nodes, with static 16/8 um
+       inverters driving d, held d within 2 mV of the rails in the same
+       deck and, with the PMOS clock devices on the core's clock pin and
+       the NMOS ones on a light first stage of their own, moved d 132 ps
+       after the falling clock edge at slow_cold (145 ps before). In the
+       loop, that latch made the modulator convert at 27.3 to 28.5 dB at tt
+       and slow_cold with the first DAC1 (36.0 dB at tt with its clock
+       devices on clki and clkbi), against 47.3 dB with the committed latch
+       in the same record. Per-period fits of x1 and y gave the same
+       coefficients with both latches, an ideal OTA left the loss in place
+       (26.9 dB), and weaker output inverters did not change it (27.6 dB).
+       With the redrawn DAC1 the same latch read 49.0 dB at tt and 30.3 dB
+       at slow_cold. The cause was not found, so the single-stage latch
+       stays (records of the scratch loop runs L, R, F, E1 to E3, all at
+       tone phase 0).
+   * - The decision time of that latch read 1.003 ns at slow_cold.
+     - Its inner node was named la, which is also the SR latch's series
+       node, so the two were shorted.
+     - Renamed (0.890 ns in the quantizer bench).
+   * - DAC2's step on y reached 95% only 0.76 to 0.83 ns after the falling
+       clock edge at slow_cold (same scratch deck).
+     - The 1.5 and 3 um switches.
+     - Not changed. Switches three times wider settled in 0.36 to 0.40 ns
+       (same deck, with the two-stage latch above), but two loop records at
+       a 50 ps print step read 43.0 dB at tt and 46.4 dB at slow_cold,
+       against 47.3 and 43.3 dB with the committed switches, which shows no
+       gain within the spread of single records. A faster step also draws
+       C_A1's share of the DAC2 charge from the OTA output in less time.
+
 1.4 DAC1 and supply rejection
 -----------------------------
 
@@ -164,6 +199,55 @@ after the change. The CI run of commit 2fd9083 read 40.07 to 41.18 dB.
        a long narrow cascode-bias diode in the bias block (31.8 uA units
        at slow_cold).
 
+DAC1 was then redrawn for its transition error, which the dac1 bench
+measures as the charge one transition adds or loses, in % of a unit's
+charge in a period. The figures below are from ``signoff sim`` of the dac1
+bench (every corner) and of the psr bench (30 samples at tt, and nominal
+at every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Transition error 2.5 to 3.1% at the four corners.
+     - The switches were driven between vdd and the bias node vcas, so each
+       turn-on dumped its gate charge into vcas. vcas rose about 12 mV a
+       transition and recovered over tens of ns, which moved the switches'
+       sources and the units' drains. The slow fall to vcas (a high
+       crossover) also spiked the unit's drain by 90 mV.
+     - A static cascode (96/0.3 um, gate at vcas) under full-swing switches,
+       and drivers built as a NOR latch, so a switch opens only after its
+       partner conducts and the skew between d and db cannot leave the
+       unit's drain floating (0.014 to 0.070% at eight corners).
+   * - The dac1 bench printed -0.04% for every unit at tt.
+     - The bench's compensating input followed d alone, whose rising edges
+       were 30 ps late.
+     - The input follows d - db (0.016%).
+   * - A window outside the run was not caught.
+     - meas integ clips its window silently, or returns 0 with from=nan, and
+       does not keep its preset.
+     - The bench checks the end of the run and rejects 0 as well as the
+       preset.
+   * - psr 43.4 dB at tt and 40.0 dB at slow_hot with the first cascode.
+     - ib rippled through the Cgd of the sink reference's mirror (xmpc) to
+       the quiet node nd.
+     - A cascode on xmpc and a 400 um2 PMOS gate capacitor from ib to vdd
+       (46.87 dB worst of 30 samples at tt, 43.69 dB nominal at slow_hot,
+       the lowest corner).
+   * - Smaller cascodes, to cut their capacitance, gave 38.8 dB at tt.
+     - The units lost Vsd.
+     - The cascodes stay at 96 um.
+
+A longer bias-block cascode (xmc2 at L = 2 um) did not help (46.13 dB at tt
+either way, 40.90 dB against 41.83 dB at slow_hot) and was not kept. In
+ip/bias.spice, xmn1 has a gds of 3.4 uS with its drain moving with vdd, so
+every PMOS mirror output moves by about 30% per volt at low frequency
+(scratch operating-point and ripple decks). A cascode there is left for the
+bias block's next revision.
+
 1.5 Loop and quantizer benches
 ------------------------------
 
@@ -187,6 +271,68 @@ after the change. The CI run of commit 2fd9083 read 40.07 to 41.18 dB.
        commit 2fd9083. Its thresholds moved by 0.94 mV,
        which is the DAC2 kick of the first decision into the bench's
        50 Ohm references, left in the second decision.
+
+1.6 Quantizer core layout
+-------------------------
+
+layout/qcore.py draws the core from the kit's PCells with the sizes and nets
+of the schematics. Each comparator slice is one half drawn once and its
+mirror image, with every differential net swapped for its partner and the
+partners crossing in a strip on the axis. The preamplifier pairs are placed
+ABBA with their tails interleaved, the ladder has a dummy segment at each
+end, and DAC2's six units sit in one row with a dummy at each end. The
+figures below are from ``signoff run signoff/qcore.toml`` and ``signoff sim
+signoff/qcore.toml quantizer`` on the extracted netlist, and from a scratch
+configuration that runs the thresholds bench once with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every d edge moved the threshold taps by 25 to 40 mV.
+     - t7 ran beside d2 in the top band (34 fF).
+     - The reference tracks lie apart from the d tracks, with a vdd shield
+       between them.
+   * - clki overshot to 1.21 V and kicked the bias node.
+     - clki ran beside clkbi (63 fF) and ib (61 fF).
+     - Spaced tracks, with a vss shield between quiet and logic tracks.
+   * - The StrongARM stayed near 0.5 V for a whole phase.
+     - One shared channel gave sn and sp 48 fF each, 15 fF between them.
+     - Two stacks, the preamplifier below and the StrongARM and latches
+       above, each with its own channel.
+   * - A singular matrix at the operating point.
+     - Floating dummy capacitors.
+     - Dummies tied to vss.
+   * - DRC errors V1.c1 and M1.d.
+     - A tap via at a corner of Metal1, and small single-finger gate pads.
+     - Fixed in the script.
+   * - Systematic threshold errors of -15 to -18 mV on every comparator as
+       extracted.
+     - Asymmetric routing, with op and on at 52.7 and 60.8 fF.
+     - The mirrored slice (1.2 mV or less with the first mirrored draw).
+   * - As extracted, the decisions at 5 mV came late, wrong or not at all
+       at every corner (for example 1.5 to 2.0 ns and one missing at
+       slow_cold).
+     - Wiring roughly three times the device load on the fast nodes
+       (sn and sp 33 fF, srq 37 fF, rstg 19 fF). The detector's 0.3 um
+       pull-ups could not charge dn and dp, and rstg did not close the
+       preamplifier reset in time.
+     - The StrongARM, detector, output buffers and SR latch were resized
+       for their wiring (0.873 ns at slow_cold on the schematic, 0.907 ns
+       before, and 0.53 mA against 0.47 mA for the core at slow_cold), and the fast
+       nets got free tracks beside them (sn and sp 25.5 fF, srq 29.7 fF).
+       Not enough: at slow_cold the six decisions read one wrong, 1.36,
+       one wrong, 1.03 and 1.59 ns and one missing, and tt and fast_hot
+       still miss decisions. op and on now carry 57 fF against their 9 kOhm
+       loads, which settle with a time constant near 1 ns, and the wired
+       StrongARM resolves so late that the preamplifier reset reopens while
+       the StrongARM's reset still kicks op and on (scratch waveforms at
+       slow_cold). The StrongARM, detector and SR latch must be wired by
+       hand beside the axis, and the op and on risers shortened. The
+       decision_time row of signoff/qcore.toml stays open.
 
 2. Budgets not met
 ==================
@@ -219,3 +365,46 @@ converts at every corner with them.
      - The pair runs in weak inversion with its degeneration, so Gm follows
        the bias at about 0.15 of its rate. At slow_hot Gm is 47.3 uS at the
        mid code and 50.4 uS at code 111, short of the 56 uS target.
+
+The gmc bench prints Gm T / C_T at codes 000, 100 and 111, with C_T the
+summing node's capacitance on one side as the bench measures it. The plan
+needs 0.146 at the mid code (k2 = 1). The table gives the figures of
+``signoff sim signoff/iron_delta.toml gmc`` at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - C_T, pF
+     - Gm T / C_T, 000
+     - 100
+     - 111
+     - Gm at 100, uS
+   * - tt
+     - 1.204
+     - 0.122
+     - 0.145
+     - 0.153
+     - 55.9
+   * - slow_cold
+     - 1.307
+     - 0.109
+     - 0.130
+     - 0.138
+     - 54.2
+   * - slow_hot
+     - 1.308
+     - 0.094
+     - 0.113
+     - 0.121
+     - 47.3
+   * - fast_hot
+     - 1.101
+     - 0.136
+     - 0.161
+     - 0.167
+     - 56.7
+
+At slow_hot even code 111 leaves k2 at 0.83, and the trim's range is left
+as it is until the whole specification is built.

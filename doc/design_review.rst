@@ -142,3 +142,58 @@ table gives what a simulation showed and what was done.
        sndr_mismatch of signoff/iron_delta.toml (signoff run of commit
        2fd9083: 47.0 and 48.1 dB, where
        bin 0 subtraction read 43.3 and 42.0 dB)
+
+3. Findings from the first whole-loop records
+=============================================
+
+The records of the first whole-loop sign-off runs were read against an ideal
+loop with each corner's coefficients. The table gives each case, its
+severity, the fix and the run that covers it. Figures of this session's
+runs are in doc/design_notes.rst, sections 3 to 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The loop read 2.5 to 4.6 dB below an ideal loop with the same
+       coefficients at slow_cold, with an in-band floor that the NTF does
+       not shape. x1 took a 20 to 30 mV bump at every DAC1 transition.
+     - serious
+     - A dac1 bench measures the charge error of a transition, and DAC1 was
+       redrawn for it (design notes 1.4 and 3).
+     - dac1 bench at every corner (row dac1_transition), loop bench
+   * - 2
+     - psr read 40.07 dB worst of 30 samples against 40 dB, with no margin
+       for layout.
+     - serious
+     - DAC1's cascode and bias rework (design notes 1.4).
+     - psr bench, 30 samples, and row psr_corners at every corner
+   * - 3
+     - Decision time read 0.907 ns at slow_cold on the schematic against
+       1.1 ns, before any wiring was drawn.
+     - serious
+     - The core is drawn, and its decision time is judged as extracted in
+       signoff/qcore.toml (design notes 1.6).
+     - quantizer bench in signoff/qcore.toml
+   * - 4
+     - The Gm-C trim moved Gm by -16% and +5% for a bias range of plus or
+       minus 50%, and Gm read 47.3 uS at slow_hot.
+     - moderate
+     - None yet. The gmc bench prints Gm T / C_T at codes 000, 100 and 111
+       for the trim table, and a wider trim waits for the rest of the
+       specification.
+     - gmc bench (gm_t_ct_000, gm_t_ct_100, gm_t_ct_111)
+   * - 5
+     - tran's print step of 10 ps capped the internal step, so a loop run
+       took 18 to 20 minutes a corner, and CI had no room for more loop
+       rows.
+     - moderate
+     - The print step was compared over four records at tt and slow_cold
+       (design notes 5).
+     - loop bench

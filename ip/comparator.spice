@@ -26,13 +26,13 @@ xrln  vdd    on     vss    rppd w=1u l=34u
 xsw   op     rstg   on     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   $ on only while the StrongARM has resolved
 
 * StrongARM, evaluates while clk is high
-xs0   ns     clk    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
-xs1   x1     op     ns     vss  sg13_lv_nmos w=4u   l=0.3u  ng=2   $ area against offset, divided by the preamplifier gain
-xs2   x2     on     ns     vss  sg13_lv_nmos w=4u   l=0.3u  ng=2
-xs3   sn     sp     x1     vss  sg13_lv_nmos w=2u   l=0.2u  ng=1
-xs4   sp     sn     x2     vss  sg13_lv_nmos w=2u   l=0.2u  ng=1
-xs5   sn     sp     vdd    vdd  sg13_lv_pmos w=2u   l=0.2u  ng=1
-xs6   sp     sn     vdd    vdd  sg13_lv_pmos w=2u   l=0.2u  ng=1
+xs0   ns     clk    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2   $ not scaled with the pair, keeps the clock edge fast
+xs1   x1     op     ns     vss  sg13_lv_nmos w=8u   l=0.3u  ng=4   $ sets the common-mode fall of the wired sn and sp
+xs2   x2     on     ns     vss  sg13_lv_nmos w=8u   l=0.3u  ng=4
+xs3   sn     sp     x1     vss  sg13_lv_nmos w=4u   l=0.2u  ng=2   $ regeneration against about 30 fF of wiring
+xs4   sp     sn     x2     vss  sg13_lv_nmos w=4u   l=0.2u  ng=2
+xs5   sn     sp     vdd    vdd  sg13_lv_pmos w=4u   l=0.2u  ng=2
+xs6   sp     sn     vdd    vdd  sg13_lv_pmos w=4u   l=0.2u  ng=2
 xs7   sn     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 xs8   sp     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 xs9   x1     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
@@ -41,32 +41,32 @@ xs10  x2     clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 * resolution detect
 * The detectors trip near 0.3 V, well below the latch's metastable level, so that
 * the common-mode fall of both outputs at a small input never closes the reset.
-xd1   dn     sn     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ strong pull-down
-xd2   dn     sn     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u  ng=1   $ weak pull-up, low trip point
-xd3   dp     sp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xd4   dp     sp     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u  ng=1
-xd5   rstg   dn     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd6   rstg   dp     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd7   rstg   dn     nr     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xd8   nr     dp     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xd1   dn     sn     vss    vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ strong pull-down
+xd2   dn     sn     vdd    vdd  sg13_lv_pmos w=0.9u l=0.5u  ng=1   $ weak pull-up, low trip point, charges the wired dn
+xd3   dp     sp     vss    vss  sg13_lv_nmos w=3u   l=0.13u ng=1
+xd4   dp     sp     vdd    vdd  sg13_lv_pmos w=0.9u l=0.5u  ng=1
+xd5   rstg   dn     vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ overrides the series pull-up, pulls the wired rstg down
+xd6   rstg   dp     vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+xd7   rstg   dn     nr     vdd  sg13_lv_pmos w=3u   l=0.13u ng=2   $ series pull-up releases the reset in time
+xd8   nr     dp     vdd    vdd  sg13_lv_pmos w=3u   l=0.13u ng=2
 
 * output buffers
 * Each StrongARM output sees one inverter and one detector in both states, so the
 * latch load carries no memory of the last decision.
-xi1   bn     sn     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xi2   bn     sn     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xi3   bp     sp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xi4   bp     sp     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xi1   bn     sn     vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+xi2   bn     sn     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2   $ bn rise drives the set side through wiring
+xi3   bp     sp     vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+xi4   bp     sp     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 
 * SR latch, set by bn high
-xl1   srq    bp     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xl1   srq    bp     vss    vss  sg13_lv_nmos w=3u   l=0.13u ng=2   $ discharges the wired srq
 xl2   srq    srqb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xl3   srq    bp     la     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2   $ series pull-up sets the decision time at slow_cold
-xl4   la     srqb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
-xl5   srqb   bn     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xl3   srq    bp     la     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4   $ series pull-up sets the decision time at slow_cold
+xl4   la     srqb   vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xl5   srqb   bn     vss    vss  sg13_lv_nmos w=3u   l=0.13u ng=2
 xl6   srqb   srq    vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xl7   srqb   bn     lb     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
-xl8   lb     srq    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xl7   srqb   bn     lb     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xl8   lb     srq    vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * latch output buffers
 xo1   sa     srqb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ keeps the retiming load off the SR latch

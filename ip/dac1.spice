@@ -5,48 +5,74 @@
 
 * PMOS reference, 10 uA sunk by the bias block
 xmpd   ib     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 18 fingers of 2.4 um against 60 per unit sets 10:33.3
+xmcap  vdd    ib     vdd  vdd  sg13_lv_pmos w=40u   l=10u  ng=4   $ 400 um2 of gate to vdd, so ib follows the supply at 2.5 MHz
 
 * unit current sources
-xmu2   s2     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ 33.3 uA; 576 um2 for 0.3% unit sigma, L=4u and the switch cascode for supply rejection
-xmu1   s1     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ as above, own instance so each unit draws its own mismatch
-xmu0   s0     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ as above
+xmu2   s2     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ 33.3 uA; 576 um2 for 0.3% unit sigma
+xmu1   s1     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ own instance, so each unit draws its own mismatch
+xmu0   s0     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60
 
-* steering switches, saturated so they cascode the units; d_k high sends unit k to vgn
-xmsn2  vgn    gn2    s2   s2   sg13_lv_pmos w=16u   l=0.2u ng=8   $ well on the source removes body effect from the unit's headroom
-xmsp2  vgp    gp2    s2   s2   sg13_lv_pmos w=16u   l=0.2u ng=8   $ as above
-xmsn1  vgn    gn1    s1   s1   sg13_lv_pmos w=16u   l=0.2u ng=8   $ as above
-xmsp1  vgp    gp1    s1   s1   sg13_lv_pmos w=16u   l=0.2u ng=8   $ as above
-xmsn0  vgn    gn0    s0   s0   sg13_lv_pmos w=16u   l=0.2u ng=8   $ as above
-xmsp0  vgp    gp0    s0   s0   sg13_lv_pmos w=16u   l=0.2u ng=8   $ as above
+* cascodes, gate held at vcas
+* The cascode gate carries no switching charge, so the units' drains do not
+* move with the code.
+xmk2   x2     vcas   s2   s2   sg13_lv_pmos w=96u   l=0.3u ng=24  $ near weak inversion, Vsd,sat 0.14 V at slow_hot; well on the source
+xmk1   x1     vcas   s1   s1   sg13_lv_pmos w=96u   l=0.3u ng=24
+xmk0   x0     vcas   s0   s0   sg13_lv_pmos w=96u   l=0.3u ng=24
 
-* switch-on level, one overdrive below the units' edge of saturation
-xmcb   vcas   vcas   vdd  vdd  sg13_lv_pmos w=6u    l=4u   ng=2   $ 20 uA at a sixth of the unit density: vcas sits between switch saturation and unit saturation at slow_cold
+* steering switches, d_k high sends unit k to vgn
+xmsn2  vgn    gn2    x2   x2   sg13_lv_pmos w=8u    l=0.13u ng=4   $ triode, 51 mV at slow_hot; well on the source
+xmsp2  vgp    gp2    x2   x2   sg13_lv_pmos w=8u    l=0.13u ng=4
+xmsn1  vgn    gn1    x1   x1   sg13_lv_pmos w=8u    l=0.13u ng=4
+xmsp1  vgp    gp1    x1   x1   sg13_lv_pmos w=8u    l=0.13u ng=4
+xmsn0  vgn    gn0    x0   x0   sg13_lv_pmos w=8u    l=0.13u ng=4
+xmsp0  vgp    gp0    x0   x0   sg13_lv_pmos w=8u    l=0.13u ng=4
+
+* cascode bias
+xmcb   vcas   vcas   vdd  vdd  sg13_lv_pmos w=2.5u  l=0.3u ng=1   $ cascode's L at 23x its density, so Vsg exceeds the cascode's by the units' Vsd
 xmnc   vcas   nd     vss  vss  sg13_lv_nmos w=16u   l=4u   ng=8   $ 2x the NMOS reference
-xccas  vcas   vdd    cap_cmim w=30u l=30u                          $ 1.35 pF holds vcas while gates discharge into it
+xccas  vcas   vdd    cap_cmim w=30u l=30u                          $ 1.35 pF, vcas follows vdd at the ripple frequency
 
-* switch drivers, rails vdd and vcas
-xdpn2  gn2    d2     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xdnn2  gn2    d2     vcas vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xdpp2  gp2    d2b    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xdnp2  gp2    d2b    vcas vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xdpn1  gn1    d1     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xdnn1  gn1    d1     vcas vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xdpp1  gp1    d1b    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xdnp1  gp1    d1b    vcas vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xdpn0  gn0    d0     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xdnn0  gn0    d0     vcas vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xdpp0  gp0    d0b    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xdnp0  gp0    d0b    vcas vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+* switch drivers
+* Each pair is a NOR latch, gn = nor(d, gp) and gp = nor(db, gn), so a switch
+* opens only after its partner's gate has fallen. One switch always conducts,
+* and the skew between d and db cannot leave x floating.
+xln2a  gn2    d2     vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ fast fall turns the switch on
+xln2b  gn2    gp2    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlp2a  an2    d2     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ slow series rise turns it off
+xlp2b  gn2    gp2    an2  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlm2a  gp2    d2b    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlm2b  gp2    gn2    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlq2a  ap2    d2b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlq2b  gp2    gn2    ap2  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+xln1a  gn1    d1     vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xln1b  gn1    gp1    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlp1a  an1    d1     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlp1b  gn1    gp1    an1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlm1a  gp1    d1b    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlm1b  gp1    gn1    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlq1a  ap1    d1b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlq1b  gp1    gn1    ap1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+xln0a  gn0    d0     vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xln0b  gn0    gp0    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlp0a  an0    d0     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlp0b  gn0    gp0    an0  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlm0a  gp0    d0b    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlm0b  gp0    gn0    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xlq0a  ap0    d0b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xlq0b  gp0    gn0    ap0  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * common-mode sinks, 50 uA a side
-xmpc   nd     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 10 uA copy into the NMOS reference
+xmpc   nc     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 10 uA copy into the NMOS reference
+xmkc   nd     vcas   nc   nc   sg13_lv_pmos w=32u   l=0.3u ng=8   $ units' cascode density; xmpc's Cgd then sees a node that follows vdd, not nd
 xmnd   nd     nd     vss  vss  sg13_lv_nmos w=8u    l=4u   ng=4   $ NMOS reference, Vgs about 0.55 V
 xmcp   vgp    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ 5x the reference; Vds 0.6 V keeps it saturated at every corner
-xmcn   vgn    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ as above, own instance
+xmcn   vgn    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ own instance
 
 * wiring, estimate
-cs2    s2     vss    10f                                           $ wire estimate, unit to switch pair
-cs1    s1     vss    10f                                           $ wire estimate
-cs0    s0     vss    10f                                           $ wire estimate
+cx2    x2     vss    10f                                           $ wire estimate, cascode to switch pair
+cx1    x1     vss    10f
+cx0    x0     vss    10f
 
 .ends dac1
