@@ -130,7 +130,6 @@ kept in the project.
    * - The preamplifier reset left 25% of the output (scratch deck).
      - Two PMOS in series, left from a dropped XOR scheme.
      - One 2 um PMOS (13% left).
-
    * - A d line held by its keeper rose 118 mV above VDD and fell 71 mV
        below 0 V at every rising clock edge at slow_cold (scratch deck of
        qcore with y at a high impedance behind C_A1).
@@ -143,15 +142,16 @@ kept in the project.
        the NMOS ones on a light first stage of their own, moved d 132 ps
        after the falling clock edge at slow_cold (145 ps before). In the
        loop, that latch made the modulator convert at 27.3 to 28.5 dB at tt
-       and slow_cold with the first DAC1 (36.0 dB at tt with its clock
+       and slow_cold with the first DAC1 and either DAC2 switch size
+       (36.0 dB at tt with its clock
        devices on clki and clkbi), against 47.3 dB with the committed latch
        in the same record. Per-period fits of x1 and y gave the same
        coefficients with both latches, an ideal OTA left the loss in place
        (26.9 dB), and weaker output inverters did not change it (27.6 dB).
-       With the redrawn DAC1 the same latch read 49.0 dB at tt and 30.3 dB
-       at slow_cold. The cause was not found, so the single-stage latch
-       stays (records of the scratch loop runs L, R, F, E1 to E3, all at
-       tone phase 0).
+       With a version of the redrawn DAC1 the same latch read 49.0 dB at
+       tt and 30.3 dB at slow_cold. The cause was not found, so the
+       single-stage latch stays (scratch loop runs at 10 and 50 ps print
+       steps, tone phase 0, not kept).
    * - The decision time of that latch read 1.003 ns at slow_cold.
      - Its inner node was named la, which is also the SR latch's series
        node, so the two were shorted.
@@ -271,6 +271,10 @@ bias block's next revision.
        commit 2fd9083. Its thresholds moved by 0.94 mV,
        which is the DAC2 kick of the first decision into the bench's
        50 Ohm references, left in the second decision.
+   * - A scratch loop run at one corner took twice its time.
+     - ``signoff sim --corner`` runs every row's ``at`` combination at that
+       corner, so sndr_lowrc_low_supply added a 1.08 V run at tt.
+     - Scratch loop runs use a configuration with one sndr row.
 
 1.6 Quantizer core layout
 -------------------------
@@ -337,9 +341,9 @@ configuration that runs the thresholds bench once with no mismatch.
 2. Budgets not met
 ==================
 
-The rows of the specification are met as listed in the README, but three
-block budgets of the plan are not. None of them is a row, and the loop
-converts at every corner with them.
+The rows of the specification that are built are met on the schematic as
+listed in the README, but three block budgets of the plan are not. None of
+them is a row, and the loop converts at every corner with them.
 
 .. list-table::
    :header-rows: 1
@@ -350,10 +354,11 @@ converts at every corner with them.
      - Note
    * - d changes within 100 ps of the falling clock edge
      - 145 ps at slow_cold and slow_hot (quantizer bench, CI run of commit
-       2fd9083)
+       2f0edee)
      - The rising output waits for the second clock stage and a PMOS stack
        into about 40 fF. The loop delay stays within its 0.55 T budget
-       (0.517 to 0.544 T in the loop bench, CI run of commit 2fd9083).
+       (0.518 to 0.544 T in the loop bench, same run). A faster latch was
+       tried and not kept (section 1.3).
    * - Preamplifier lag at most 60 ps
      - about 180 ps at tt (time constant read off a scratch transient of
        the committed comparator)
@@ -408,3 +413,224 @@ needs 0.146 at the mid code (k2 = 1). The table gives the figures of
 
 At slow_hot even code 111 leaves k2 at 0.83, and the trim's range is left
 as it is until the whole specification is built.
+
+3. Loss budget of the loop
+==========================
+
+The transistor loop is compared with an ideal loop of the same structure
+whose coefficients are each corner's measured ones. The ideal loop is a
+scratch behavioural simulation, not kept in the project: ideal integrators,
+NRZ DACs switching at the measured loop delay, a 4-level quantizer with the
+nominal thresholds, 64 steps a period, and the project's own SNDR
+measurement (irondelta.spectrum) on 32 records of 256 periods after 32 that
+differ in tone phase and initial state. The coefficients are taken from the
+gmc bench (Gm T / C_T and C_T), the cap and res corners (C1 and R_in plus or
+minus 10%) and the loop bench (delay).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 24
+
+   * - Corner
+     - c1 path k1
+     - input path
+     - k2
+     - k0
+     - delay, T
+     - Ideal loop, mean of 32 (spread)
+   * - tt
+     - 1.00
+     - 1.00
+     - 0.99
+     - 0.98
+     - 0.52
+     - 50.9 dB (45.9 to 60.5)
+   * - slow_cold
+     - 0.91
+     - 0.83
+     - 0.89
+     - 0.99
+     - 0.54
+     - 48.9 dB (44.7 to 52.8)
+   * - slow_hot
+     - 0.91
+     - 0.83
+     - 0.77
+     - 0.99
+     - 0.54
+     - 46.8 dB (41.9 to 52.7)
+   * - fast_hot
+     - 1.11
+     - 1.24
+     - 1.10
+     - 0.96
+     - 0.52
+     - 53.1 dB (47.5 to 58.5)
+
+Four transistor records at tt and slow_cold that differ only in the tone's
+phase (0, 6.75, 14.85 and 22.95 degrees, that is a start 0, 5, 11 and 17 ns
+earlier) were run with the redrawn DAC1 and the 10 ps print step, and with
+the comparator as it was before its back end was resized for the layout
+(section 1.6). Their means lie within the ideal loop's spread. The earlier figures are the CI
+run of commit 2fd9083 (one record a corner) and two 50 ps records with the
+first DAC1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 34 16
+
+   * - Corner
+     - First DAC1
+     - Redrawn DAC1, four records at 10 ps
+     - Ideal loop
+   * - tt
+     - 47.9 dB (CI record), 47.3 dB (50 ps record)
+     - 50.72, 53.60, 46.35, 52.01 dB, mean 50.67 dB
+     - 50.9 dB
+   * - slow_cold
+     - 40.9 dB (CI record), 43.3 and 45.1 dB (50 ps records)
+     - 53.93, 47.84, 46.65, 46.96 dB, mean 48.85 dB
+     - 48.9 dB
+
+The contributors at slow_cold, in the means above, are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Contributor
+     - Before
+     - After
+   * - DAC1 transition error
+     - 2.5 to 3.1% a transition, and 3.8 to 8.0 dB below the ideal loop in
+       the records above
+     - 0.014 to 0.070%. A behavioural DAC1 in its place read 45.6 dB at
+       phase 0 against 53.9 dB for the transistor one, so no loss is left
+       that a single record can show.
+   * - First-integrator OTA
+     - not separated
+     - An ideal OTA in its place read 52.5 dB at phase 0 against 53.9 dB,
+       again within the spread of single records.
+   * - Quantizer timing, Gm-C delay and the rest
+     - not separated
+     - The four-record mean equals the ideal loop's within 0.1 dB.
+
+At slow_hot the ideal loop itself reaches only 46.8 dB, because the Gm-C's
+k2 is 0.77 at the mid trim code. At slow_hot and fast_hot only the CI
+records exist (README, section 1), not four-record means. The goal of a
+four-record mean of 46 dB at every corner is met at tt and slow_cold, and
+not shown at slow_hot and fast_hot.
+
+4. Crossed corners
+==================
+
+The block benches were run once at the crossings that the supply,
+temperature and process ranges allow, with ``make crossed`` (the corners
+are in benches/crossed.toml, outside CI). The threshold figures are two
+mismatch samples at each crossing, and the psr and dac1 figures are nominal.
+Every block works and meets its rows there, so no crossing became a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.32 V, -20 C, R and C high
+     - ff, 1.08 V, 85 C, R and C low
+     - ss, 1.08 V, -20 C, R and C low
+     - ff, 1.32 V, 85 C, R and C high
+   * - OTA UGF, MHz
+     - 671.6
+     - 568.3
+     - 708.1
+     - 536.6
+   * - OTA phase margin, deg
+     - 77.6
+     - 74.9
+     - 71.5
+     - 79.0
+   * - OTA CM phase margin, deg
+     - 53.6
+     - 49.6
+     - 47.9
+     - 55.5
+   * - Gm-C CM phase margin, deg
+     - 54.6
+     - 56.6
+     - 49.1
+     - 57.3
+   * - Gm at code 100, uS (linearity, %)
+     - 57.4 (4.0)
+     - 53.4 (5.6)
+     - 58.2 (11.4)
+     - 53.0 (2.9)
+   * - Gm T / C_T at code 100
+     - 0.138
+     - 0.151
+     - 0.165
+     - 0.127
+   * - Decision time, ns
+     - 0.489
+     - 0.523
+     - 0.853
+     - 0.382
+   * - d after the falling clock edge, ps
+     - 94.6
+     - 93.1
+     - 145.4
+     - 69.4
+   * - Threshold error, mV (two samples)
+     - 4.0 to 6.3
+     - 6.3 to 8.2
+     - 4.0 to 6.3
+     - 4.5 to 5.4
+   * - psr, dB
+     - 46.63
+     - 48.42
+     - 47.85
+     - 47.33
+   * - DAC1 transition error, % (one unit, all units)
+     - 0.016, 0.019
+     - 0.024, 0.007
+     - 0.049, 0.022
+     - 0.070, 0.033
+
+The Gm-C's linearity at the x1 of fast_hot reads 11.4% with slow devices
+and low R, against 2.9 to 6.4% elsewhere, and Gm T / C_T spans 0.127 to
+0.165 over the crossings. The loop at fast_hot process, R and C with a
+1.08 V supply is the row sndr_lowrc_low_supply.
+
+5. Loop bench print step
+========================
+
+ngspice's print step caps the internal step when no maximum is given, so
+the print step sets the loop bench's run time. The four records of section
+3 were run at 10, 20 and 50 ps with the same circuits. The wall times are
+for single-threaded runs while about eight ran at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Print step
+     - tt, mean of four
+     - slow_cold, mean of four
+     - Wall time a run
+   * - 10 ps
+     - 50.67 dB
+     - 48.85 dB
+     - 17.4 to 20.6 min
+   * - 20 ps
+     - 48.87 dB (47.56, 51.98, 46.14, 49.79)
+     - 46.95 dB (52.48, 40.88, 49.33, 45.12)
+     - 12.3 to 13.5 min
+   * - 50 ps
+     - 48.26 dB (46.27, 51.61, 48.97, 46.19)
+     - 47.13 dB (48.66, 41.35, 50.23, 48.28)
+     - 7.4 to 9.1 min
+
+Both coarser steps read 1.7 to 2.4 dB below the 10 ps step at both corners,
+outside the 1 dB that an honest setting must keep, so the loop bench stays
+at 10 ps and 17 to 21 minutes a corner. A finer step than 10 ps was not
+run. With that step, CI cannot take two more loop runs for a mismatch row
+at slow_cold within its time, so that row is not added.

@@ -149,7 +149,7 @@ table gives what a simulation showed and what was done.
 The records of the first whole-loop sign-off runs were read against an ideal
 loop with each corner's coefficients. The table gives each case, its
 severity, the fix and the run that covers it. Figures of this session's
-runs are in doc/design_notes.rst, sections 3 to 5.
+runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
 
 .. list-table::
    :header-rows: 1
@@ -166,21 +166,24 @@ runs are in doc/design_notes.rst, sections 3 to 5.
        not shape. x1 took a 20 to 30 mV bump at every DAC1 transition.
      - serious
      - A dac1 bench measures the charge error of a transition, and DAC1 was
-       redrawn for it (design notes 1.4 and 3).
+       redrawn for it, from 2.5 to 3.1% down to 0.014 to 0.070% (design
+       notes 1.4 and 3).
      - dac1 bench at every corner (row dac1_transition), loop bench
    * - 2
      - psr read 40.07 dB worst of 30 samples against 40 dB, with no margin
        for layout.
      - serious
-     - DAC1's cascode and bias rework (design notes 1.4).
+     - DAC1's cascode and bias rework, 46.87 dB worst of 30 samples and
+       43.69 dB nominal at the lowest corner (design notes 1.4).
      - psr bench, 30 samples, and row psr_corners at every corner
    * - 3
      - Decision time read 0.907 ns at slow_cold on the schematic against
        1.1 ns, before any wiring was drawn.
      - serious
-     - The core is drawn, and its decision time is judged as extracted in
-       signoff/qcore.toml (design notes 1.6).
-     - quantizer bench in signoff/qcore.toml
+     - The core is drawn and passes DRC and LVS, and its decision time is
+       judged as extracted in signoff/qcore.toml. It is not met yet, and
+       the loop still simulates the schematic core (design notes 1.6).
+     - quantizer bench in signoff/qcore.toml (row open)
    * - 4
      - The Gm-C trim moved Gm by -16% and +5% for a bias range of plus or
        minus 50%, and Gm read 47.3 uS at slow_hot.
@@ -194,6 +197,7 @@ runs are in doc/design_notes.rst, sections 3 to 5.
        took 18 to 20 minutes a corner, and CI had no room for more loop
        rows.
      - moderate
-     - The print step was compared over four records at tt and slow_cold
+     - The print step was compared over four records at tt and slow_cold.
+       20 and 50 ps read about 2 dB low, so the bench stays at 10 ps
        (design notes 5).
      - loop bench

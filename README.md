@@ -22,50 +22,54 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 2fd9083 (2026-12-19, 31 minutes on 8 cores, verdict SIGNOFF OPEN). Every transistor figure is from the schematic with estimated wire loads. No layout is drawn yet, so no row is extracted.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 2f0edee (2026-12-20, 32 minutes on 8 cores, verdict SIGNOFF OPEN for both configurations). Every figure of signoff/iron_delta.toml is from the schematic with estimated wire loads. The quantizer core is drawn, but its extracted decision_time row in signoff/qcore.toml is not met yet, so no row of the modulator is extracted.
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| decision_time | <= 1.1 ns | 0.873 ns | slow_cold | schematic | met on the schematic |
+| decision_time | <= 1.1 ns | none | | extracted (signoff/qcore.toml) | open, some decisions wrong or missing as extracted |
+| threshold_error | <= 30 mV | 16.6 mV | tt, worst of 30 samples | schematic | met on the schematic |
+| ota_ugf | >= 250 MHz | 508 MHz | slow_hot | schematic | met |
+| ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
+| ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | schematic | met |
+| gm_cm_pm | >= 45 deg | 52.3 deg | fast_hot | schematic | met |
+| psr | >= 40 dB | 46.87 dB | tt, worst of 30 samples | schematic | met |
+| psr_stretch | >= 50 dB | 46.87 dB | tt, worst of 30 samples | schematic | missed (stretch, gates nothing) |
+| sndr_typical | >= 40 dB | 48.2 dB | tt | schematic | met |
+| sndr | >= 40 dB | 48.1 dB | fast_hot | schematic | met |
+| power | <= 10 mW | 4.17 mW | tt | schematic | met |
+| model_agreement | <= 5 dB | none | | | pending, the model is not built |
+| model_sndr | >= 46 dB | none | | | pending, the model is not built |
+| model_sndr_stretch | >= 50 dB | none | | | not built (stretch) |
+| decimator_bench | 0 mismatches | none | | | pending, the decimator is not built |
+| decimator_reset | 0 unknown outputs | none | | | pending, the decimator is not built |
+| flow_setup | >= 0 ns | none | | | pending, the flow is not built |
+| flow_hold | >= 0 ns | none | | | pending, the flow is not built |
+| flow_violations | 0 | none | | | pending, the flow is not built |
+
+The drawn core itself passes DRC and LVS in the same run (22,975 um2). The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| decision_time | <= 1.1 ns | 0.907 ns | slow_cold | met on the schematic |
-| threshold_error | <= 30 mV | 19.5 mV | tt, worst of 30 samples | met on the schematic |
-| ota_ugf | >= 250 MHz | 508 MHz | slow_hot | met |
-| ota_pm | >= 55 deg | 75.1 deg | slow_cold | met |
-| ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | met |
-| gm_cm_pm | >= 45 deg | 52.3 deg | fast_hot | met |
-| psr | >= 40 dB | 40.07 dB | tt, worst of 30 samples | met |
-| psr_stretch | >= 50 dB | 40.07 dB | tt, worst of 30 samples | missed (stretch, gates nothing) |
-| sndr_typical | >= 40 dB | 47.9 dB | tt | met |
-| sndr | >= 40 dB | 40.9 dB | slow_cold | met |
-| power | <= 10 mW | 4.06 mW | tt | met |
-| model_agreement | <= 5 dB | none | | pending, the model is not built |
-| model_sndr | >= 46 dB | none | | pending, the model is not built |
-| model_sndr_stretch | >= 50 dB | none | | not built (stretch) |
-| decimator_bench | 0 mismatches | none | | pending, the decimator is not built |
-| decimator_reset | 0 unknown outputs | none | | pending, the decimator is not built |
-| flow_setup | >= 0 ns | none | | pending, the flow is not built |
-| flow_hold | >= 0 ns | none | | pending, the flow is not built |
-| flow_violations | 0 | none | | pending, the flow is not built |
-
-The project adds two rows of its own, from the second reading of the plan (doc/design_review.rst), in the same run.
-
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| sndr_lowrc_low_supply | >= 40 dB | 45.8 dB | fast_hot process, R and C, at 1.08 V | met |
-| sndr_mismatch | >= 40 dB | 47.0 dB | tt, worst of 2 samples | met |
+| sndr_lowrc_low_supply | >= 40 dB | 44.6 dB | fast_hot process, R and C, at 1.08 V | met |
+| sndr_mismatch | >= 40 dB | 48.0 dB | tt, worst of 2 samples | met |
+| dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
+| dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
+| psr_corners | >= 40 dB | 43.69 dB | slow_hot, nominal | met |
 
 The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to the DAC switching, in periods).
 
-| Corner | SNDR | x1 peak | y peak | Loop delay | Power | CPU time |
+| Corner | SNDR | x1 peak | y peak | Loop delay | Power | Wall time |
 |---|---|---|---|---|---|---|
-| tt | 47.9 dB | 0.436 V | 0.418 V | 0.523 T | 4.06 mW | 18.1 min |
-| slow_cold | 40.9 dB | 0.384 V | 0.392 V | 0.544 T | 3.05 mW | 19.0 min |
-| slow_hot | 44.8 dB | 0.342 V | 0.363 V | 0.533 T | 3.22 mW | 19.6 min |
-| fast_hot | 43.4 dB | 0.713 V | 0.568 V | 0.517 T | 5.15 mW | 19.4 min |
-| fast_hot at 1.08 V | 45.8 dB | 0.678 V | 0.452 V | 0.528 T | 3.70 mW | 18.5 min |
+| tt | 48.2 dB | 0.427 V | 0.417 V | 0.525 T | 4.17 mW | 20 min |
+| slow_cold | 49.8 dB | 0.329 V | 0.344 V | 0.544 T | 3.12 mW | 20 min |
+| slow_hot | 50.2 dB | 0.374 V | 0.371 V | 0.538 T | 3.30 mW | 21 min |
+| fast_hot | 48.1 dB | 0.644 V | 0.538 V | 0.518 T | 5.32 mW | 20 min |
+| fast_hot at 1.08 V | 44.6 dB | 0.491 V | 0.500 V | 0.522 T | 3.80 mW | 20 min |
 
-The CPU time is the wall time of each single-threaded ngspice run while up to eight ran at once. The thresholds bench took 1.9 to 2.2 minutes a sample in the same run.
+The wall time is that of each single-threaded ngspice run while up to eight ran at once. The thresholds bench took 1.9 to 2.8 minutes a sample in the same run. A single record scatters by 2 to 3 dB with the tone's phase, so doc/design_notes.rst (sections 3 and 5) gives four-record means at tt and slow_cold, and the ideal loop's figure at each corner.
 
-![Output spectrum at tt](doc/loop_spectrum_tt.png)
+![Output spectrum at tt, CI run of commit 2f0edee](doc/loop_spectrum_tt.png)
 
 ## 2 Blocks
 
@@ -81,9 +85,17 @@ The blocks and their files are listed below.
 | ip/ladder.spice | 12-segment rppd threshold ladder |
 | ip/dac2.spice | 3 x 98 fF loop-delay compensation DAC onto y |
 | ip/qcore.spice | three comparators, ladder, DAC2 and clock buffers |
-| ip/dac1.spice | three 33.3 uA PMOS units with cascoding steering switches |
+| ip/dac1.spice | three 33.3 uA PMOS units with static cascodes, full-swing switches and NOR-latch drivers |
 | ip/bias.spice | mirror bank from IBIAS |
 | ip/modulator.spice | the whole modulator |
+| layout/qcore.py | the drawn quantizer core (three comparators, ladder, DAC2, clock buffers) from the PDK's PCells |
+
+The quantizer core is drawn: it passes DRC and LVS in signoff/qcore.toml, but
+as extracted it does not yet decide every 5 mV step in time, so its
+decision_time row is open and the modulator's benches still simulate the
+schematic core with estimated wire loads (doc/design_notes.rst, section 1.6).
+
+![The drawn quantizer core](doc/qcore_layout.png)
 
 ## 3 Use
 
@@ -93,18 +105,23 @@ A fresh machine needs the tools listed below, which the CI script checks.
 |---|---|
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 and the IHP SG13G2 PDK under $PDK_ROOT | every bench |
+| KLayout's Python module ($PYTHON_EXE), Magic and Netgen | drawing the quantizer core, DRC, LVS and extraction |
 | Python 3 with the packages of requirements.txt | measurements, plots, tests |
 
 Two commands set the project up and exercise it:
 
     make test   # installs the Python packages and runs the measurement tests
-    make sim    # runs the typical-corner loop (about 22 minutes) and writes doc/loop_spectrum_tt.png
+    make sim    # runs the typical-corner loop (about 20 minutes) and writes doc/loop_spectrum_tt.png
+    make layout # draws build/layout/qcore.gds and writes doc/qcore_layout.png
+    make qcore  # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
 
-`make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off, as CI does (.ci/run). Rows that are
-not met yet, and parts not built yet, are listed in signoff/pending.
+`make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner,
+`make crossed` runs the short block benches at the crossed corners of
+benches/crossed.toml (outside CI), and `make signoff` runs the modulator's
+sign-off. CI (.ci/run) draws the core and runs both configurations. Rows
+that are not met yet, and parts not built yet, are listed in signoff/pending.
 
 ## 4 Documents
 
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
-- doc/design_notes.rst: design failures met on the way, with cause and fix.
+- doc/design_notes.rst: design failures met on the way, with cause and fix, the budgets not met, the loop's loss budget against an ideal loop, the crossed-corner runs and the loop bench's print step.
