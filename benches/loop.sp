@@ -9,6 +9,9 @@
 .param apeak = 0.125
 .param tstop = 903n
 .param tone_phase = 0
+
+* tran's print step caps its internal step. 20 and 50 ps read about 2 dB
+* below 10 ps over four records at tt and slow_cold, so it stays at 10 ps.
 .param print_step = 10p
 .csparam tstep = {print_step}
 
