@@ -316,7 +316,9 @@ configuration that runs the thresholds bench once with no mismatch.
    * - Systematic threshold errors of -15 to -18 mV on every comparator as
        extracted.
      - Asymmetric routing, with op and on at 52.7 and 60.8 fF.
-     - The mirrored slice (1.2 mV or less with the first mirrored draw).
+     - The mirrored slice (1.2 mV or less with the first mirrored draw,
+       4.5 mV at tt and 5.4 mV at slow_cold with the committed one, whose
+       back end was resized and rerouted).
    * - As extracted, the decisions at 5 mV came late, wrong or not at all
        at every corner (for example 1.5 to 2.0 ns and one missing at
        slow_cold).
