@@ -7,13 +7,15 @@
 .param tclk  = 3.125n
 .param fin   = 3.75meg
 .param apeak = 0.125
-.param tstop = 903n
 .param tone_phase = 0
 
-* tran's print step caps its internal step. 20 and 50 ps read about 2 dB
-* below 10 ps over four records at tt and slow_cold, so it stays at 10 ps.
+* The post script reads the 10 ps print grid. The internal step may grow to 50 ps,
+* which takes a third of the time: over four tone phases at tt and slow_cold its mean
+* SNDR lay within 0.8 dB of a 5 ps step, and 10 ps itself read 1.1 dB apart at slow_cold.
 .param print_step = 10p
+.param max_step   = 50p
 .csparam tstep = {print_step}
+.csparam tmax  = {max_step}
 
 * supply and references
 vdd    vdd   0      {vdd}
@@ -51,7 +53,7 @@ xmod   vdd 0 inp inn clk vrefp vrefn vcm ibias trim2 trim1 trim0 d2 d1 d0 modula
 .control
 set num_threads=1
 save v(vdd) v(d2) v(d1) v(d0) v(xmod.x1p) v(xmod.x1n) v(xmod.yp) v(xmod.yn) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcmsrc) v(ibias)
-tran $&tstep 903n
+tran $&tstep 903n 0 $&tmax
 
 * power over the measured 256 periods
 let pdd  = -v(vdd)*i(vdd)

@@ -26,18 +26,24 @@ crn   vrefn  0      10p
 vclk  clk_s  0      pulse(0 {vdd} 0.5n 50p 50p 1.5125n 3.125n)
 rclk  clk_s  clk    50
 
-* summing node, one level every two periods
-* Each level is 5 mV beyond a threshold (+133.3, 0, -133.3 mV) on the side opposite
-* to the previous level. The 100 Ohm source settles the DAC2 step within half a period,
-* so the programmed level is what the comparators see at each rising edge.
-vyp   yp_s   0      pwl(0 0.63915 8.44n 0.63915 8.49n 0.64415 14.69n 0.64415 14.74n 0.63915
-+ 20.94n 0.63915 20.99n 0.57750 27.19n 0.57750 27.24n 0.57250 33.44n 0.57250 33.49n 0.57750
-+ 39.69n 0.57750 39.74n 0.51085 45.94n 0.51085 45.99n 0.50585 52.19n 0.50585 52.24n 0.51085)
-vyn   yn_s   0      pwl(0 0.51085 8.44n 0.51085 8.49n 0.50585 14.69n 0.50585 14.74n 0.51085
-+ 20.94n 0.51085 20.99n 0.57250 27.19n 0.57250 27.24n 0.57750 33.44n 0.57750 33.49n 0.57250
-+ 39.69n 0.57250 39.74n 0.63915 45.94n 0.63915 45.99n 0.64415 52.19n 0.64415 52.24n 0.63915)
-ryp   yp_s   yp     100
-ryn   yn_s   yn     100
+* summing node
+* The search holds y at vin to find each comparator's trip point from its first
+* decision. The timing run then steps y to 5 mV beyond a trip point, on the side
+* opposite to the previous level, one level every two periods. The 10 Ohm source
+* takes up DAC2's step within 0.1 ns. Through 100 Ohm the step still moved y by
+* 14 mV at the next edge when a slow decision delayed d at slow_cold.
+.param vin=0 search=1 od=5m
+.param th2=0.1333 th1=0 th0=-0.1333
+.param a2={(1-search)*(th2-od)} b2={(1-search)*(th2+od)}
+.param a1={(1-search)*(th1+od)} b1={(1-search)*(th1-od)}
+.param a0={(1-search)*(th0+od)} b0={(1-search)*(th0-od)}
+vyd   yd     0      pwl(0 {vin+a2} 8.44n {vin+a2} 8.49n {vin+b2} 14.69n {vin+b2} 14.74n {vin+a2}
++ 20.94n {vin+a2} 20.99n {vin+a1} 27.19n {vin+a1} 27.24n {vin+b1} 33.44n {vin+b1} 33.49n {vin+a1}
++ 39.69n {vin+a1} 39.74n {vin+a0} 45.94n {vin+a0} 45.99n {vin+b0} 52.19n {vin+b0} 52.24n {vin+a0})
+byp   yp_s   0      v = 0.575 + v(yd)/2
+byn   yn_s   0      v = 0.575 - v(yd)/2
+ryp   yp_s   yp     10
+ryn   yn_s   yn     10
 cyp   yp     0      1p
 cyn   yn     0      1p
 
@@ -54,9 +60,83 @@ cd0b  d0b    0      20f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save clk d2 d1 d0 i(vdd) xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq yp yn
+save clk d2 d1 d0 i(vdd) yd xdut.t5 xdut.t7 xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq
+
+* trip points, first decision only, bisection over +-60 mV in 8 steps
+* Search state stays in the const plot and crosses from each transient as a
+* string, because every tran opens a new plot.
+tran 5p 1.8n 0 20p
+if length(time) < 10
+  quit 1
+end
+let span = mean(v(xdut.t7) - v(xdut.t5))
+set spans = "$&span"
+setplot const
+destroy all
+let centre = vector(3)
+let centre[0] = $spans
+let centre[1] = 0
+let centre[2] = -$spans
+let trip = vector(3)
+let n = 0
+while n < 3
+  let below = centre[n] - 0.06
+  let above = centre[n] + 0.06
+  repeat 8
+    let level = (below + above) / 2
+    alterparam vin=$&level
+    reset
+    tran 5p 1.8n 0 20p
+    if length(time) < 10
+      quit 1
+    end
+    let last = length(time) - 1
+    let q2 = v(xdut.xc2.srq)[last]
+    let q1 = v(xdut.xc1.srq)[last]
+    let q0 = v(xdut.xc0.srq)[last]
+    set decided = ( "$&q2" "$&q1" "$&q0" )
+    setplot const
+    destroy all
+    let high = vector(3)
+    let high[0] = $decided[1]
+    let high[1] = $decided[2]
+    let high[2] = $decided[3]
+    if high[n] > vhalf
+      let above = level
+    else
+      let below = level
+    end
+  end
+  let trip[n] = (below + above) / 2
+  if abs(trip[n] - centre[n]) > 0.059
+    echo "trip point of comparator $&n outside the search range"
+    quit 1
+  end
+  let n = n + 1
+end
+let t2 = trip[0]
+let t1 = trip[1]
+let t0 = trip[2]
+let e2 = (trip[0] - centre[0]) * 1e3
+let e1 = (trip[1] - centre[1]) * 1e3
+let e0 = (trip[2] - centre[2]) * 1e3
+echo "trip points d2 d1 d0 against the ladder (mV): $&e2 $&e1 $&e0"
+
+* timing run
+alterparam vin=0
+alterparam search=0
+alterparam th2=$&t2
+alterparam th1=$&t1
+alterparam th0=$&t0
+reset
 tran 5p 57n
 if length(time) < 10
+  quit 1
+end
+let level = -1
+meas tran level find v(yd) at=12n
+if abs(level - t2 - 0.005) > 1e-4
+  echo "timing run not at the trip points: $&level"
   quit 1
 end
 

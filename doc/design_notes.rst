@@ -275,6 +275,28 @@ bias block's next revision.
      - ``signoff sim --corner`` runs every row's ``at`` combination at that
        corner, so sndr_lowrc_low_supply added a 1.08 V run at tt.
      - Scratch loop runs use a configuration with one sndr row.
+   * - The quantizer bench stepped y 5 mV beyond the ideal thresholds, so
+       it added each comparator's systematic threshold error to the
+       overdrive or took it away. That error is -3.5, +0.2 and +3.5 mV on
+       the schematic at tt (the pairs' common modes differ by 25 mV) and
+       reached -11.5 mV as extracted, so some decisions came out wrong.
+     - Overdrive is counted from the comparator's own trip point. The
+       threshold error is judged by its own row.
+     - The bench first finds the three trip points by bisection from the
+       first decision, as the thresholds bench does, then steps y 5 mV
+       beyond each of them. It prints the trip points and fails when the
+       timing run does not sit at them.
+   * - At slow_cold the extracted core decided one level a period late.
+     - The 100 Ohm source left 14 mV of DAC2's step on y at the next edge
+       when a slow decision delayed d (scratch waveforms).
+     - 10 Ohm, which takes the step up within 0.1 ns.
+   * - The thresholds bench took 3.1 minutes a sample on the extracted core.
+     - 25 transients of 1.8 ns each at a 5 ps step.
+     - The clock edge comes at 0.1 ns and each transient stops at 1.5 ns
+       with steps up to 20 ps. The 20 ps step alone moved one threshold of
+       the extracted core by one bisection step (0.47 mV) at tt, and cut
+       the time of a sample from 3.1 to 2.1 minutes. The earlier edge was
+       not timed on its own.
 
 1.6 Quantizer core layout
 -------------------------
@@ -339,6 +361,124 @@ configuration that runs the thresholds bench once with no mismatch.
        slow_cold). The StrongARM, detector and SR latch must be wired by
        hand beside the axis, and the op and on risers shortened. The
        decision_time row of signoff/qcore.toml stays open.
+   * - With the preamplifier's loads halved (below), decisions still came
+       out wrong at 5 mV from the ideal thresholds, at tt and fast_hot as
+       well.
+     - op took 2.2 fF from rstg and on 0.2 fF, because the reset switch's
+       gate stub ran beside op's stub in the axis strip. rstg swings rail
+       to rail as the reset opens.
+     - The gate stub runs between the op and on stubs, one column from
+       each (op and on then 50.3 and 50.0 fF in all).
+   * - The StrongARM favoured sp: sp took 1.99 fF from clkbi and sn
+       1.38 fF.
+     - Every pair crossed at the left edge of the strip, so one net of
+       each pair ran the width of the strip beside clkbi. In the lower
+       strip the same made op and on take 12.5 and 9.0 fF from the pairs'
+       sources, which follow y and the references.
+     - The crossings were moved to the middle of the strip, where each net
+       runs as far on either level.
+   * - Trip points of +6 to +9 mV at fast_hot, every comparator alike.
+       With the netlist's capacitors averaged between partners they fell
+       to 1.2 mV or less, and with only sn and sp averaged to 2.6 mV or
+       less.
+     - The crossing stepped one net on Metal5 and jogged the other on
+       Metal3 and Metal2 across the device stubs, so sp carried 0.6 fF
+       more than sn (25.6 against 25.0 fF).
+     - Both nets jog alike across the same stubs (sn 26.0 and sp 25.9 fF).
+       The trip points then read +1.6 to +6.3 mV at tt and +5.9 to +8.7 mV
+       at fast_hot.
+
+The scratch figures above were read from the netlists of ``signoff run
+signoff/qcore.toml --only drc,lvs,pex`` and from nominal runs of the
+thresholds and quantizer benches on them. The averaged netlists were made
+from those by a scratch script and are not kept.
+
+The decision time as extracted took three recorded attempts, and the slow
+corners still miss it. The figures are the quantizer bench's, run as in
+``signoff sim`` on the extracted core of each attempt, as the worst of its
+six decisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Attempt
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1: back end resized for its wiring, fast nets with free tracks
+       beside them (the committed core before these attempts)
+     - no value
+     - 1.59 ns, two wrong, one missing
+     - no value
+     - no value
+   * - 2: preamplifier at twice the current with half the load and
+       degeneration resistance (op and on settle against 50 fF of wiring),
+       symmetric crossings, and the bench's overdrive taken from each
+       comparator's own trip point
+     - 0.68 ns
+     - 1.38 ns, one missing
+     - 4.17 ns (one decision a period late)
+     - 0.51 ns
+   * - 3: bench source 10 Ohm, StrongARM tail twice as wide, loads
+       3.5 kOhm so the StrongARM pair sees 80 mV more common mode
+     - 0.65 ns
+     - 1.20 ns
+     - 1.20 ns
+     - 0.50 ns
+
+Two SR latches that set srq one gate after sn falls were tried in attempt
+3 and not kept. NAND gates on sn and sp loaded them by the latch's state
+(the NMOS on sn conducts into a grounded or a floating node), so every
+comparator kept its last decision against 8 mV. A PMOS on sn beside the
+series pull-up turned on in the common-mode fall of sn and sp at fast_hot
+and corrupted the latch. In every attempt the rising decisions were the
+slowest, because srq rises through the inverter, srqb and the series
+pull-up. With the extracted capacitance of sn and sp (about 25 fF each)
+taken out of attempt 2's netlist, five of the six decisions at slow_cold
+took 0.68 to 0.92 ns in a scratch run. The next step is therefore the
+hand-wired StrongARM cluster of the failure above. In attempt 2 the
+missing and late decisions came from the bench, whose 100 Ohm source left
+14 mV of DAC2's step on y at the next edge when a slow decision delayed
+d. Through 10 Ohm every decision was right (section 1.5).
+
+1.7 Loop with the extracted core
+--------------------------------
+
+With qcore's layout in signoff/iron_delta.toml, the loop bench simulates the
+extracted core. The figures are from ``signoff sim`` of a scratch
+configuration holding the loop bench, and from ``signoff sim
+signoff/iron_delta.toml loop`` with the layout key, all with the 50 ps
+maximum step of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop read 38.97 dB at slow_cold (loop delay 0.582 T), against
+       48.81 dB with the schematic core in the same setting, and
+       45.36 dB at tt (0.552 T).
+     - d changed 335 ps after the falling clock edge at slow_cold, against
+       145 ps on the schematic, because each d line carries about 100 fF of
+       wiring across the three slices to DAC2 and the port.
+     - The retiming latch's clocked inverters and the buffers before them
+       are twice as wide. d then changes after 266 ps, and the loop reads
+       46.46 dB at slow_cold (0.560 T) and 47.21 dB at tt (0.538 T). The
+       wider buffers load srq and srqb, so the decision time at slow_cold
+       went from 1.20 to 1.25 ns.
+   * - With the wider latch, the whole set read 47.21 dB at tt, 46.46 dB
+       at slow_cold and 44.96 dB at fast_hot with 1.08 V, but 39.49 dB at
+       slow_hot (loop delay 0.564 T), below the 40 dB of the sndr row.
+     - Not found yet. slow_hot has the lowest Gm-C coefficient (k2 0.77,
+       ideal loop 46.8 dB, section 3) and the slowest decisions after
+       slow_cold, and one record scatters by 2 to 3 dB.
+     - None yet. The layout key was taken out of signoff/iron_delta.toml
+       again, so the modulator's rows are judged on the schematic core.
+       The extracted loop is listed in signoff/pending (qcore_layout).
 
 2. Budgets not met
 ==================
@@ -362,10 +502,11 @@ them is a row, and the loop converts at every corner with them.
        (0.518 to 0.544 T in the loop bench, same run). A faster latch was
        tried and not kept (section 1.3).
    * - Preamplifier lag at most 60 ps
-     - about 180 ps at tt (time constant read off a scratch transient of
-       the committed comparator)
-     - Set by the 9 kOhm loads and about 35 fF. Five times the current, or
-       smaller devices with more offset, would be needed.
+     - about 180 ps at tt with the earlier 9 kOhm loads (time constant read
+       off a scratch transient), not measured again since
+     - The loads are now 3.5 kOhm at twice the current, against about
+       50 fF of wiring on op and on as extracted. Their product, 0.18 ns
+       with the wiring alone, is an estimate and not a measured lag.
    * - Gm-C trim over plus or minus 50% of the bias
      - the bias moves by that much, Gm by -16% and +5% at tt (gmc bench,
        gm_min_us and gm_max_us, CI run of commit 2fd9083)
@@ -606,33 +747,57 @@ and low R, against 2.9 to 6.4% elsewhere, and Gm T / C_T spans 0.127 to
 ========================
 
 ngspice's print step caps the internal step when no maximum is given, so
-the print step sets the loop bench's run time. The four records of section
-3 were run at 10, 20 and 50 ps with the same circuits. The wall times are
-for single-threaded runs while about eight ran at once.
+the print step set the loop bench's run time. The circuits of commit 280f621
+(schematic core) were run at tt and slow_cold with four tone phases (0,
+6.75, 14.85 and 22.95 degrees), by ``signoff sim`` of a scratch
+configuration that holds the loop bench with each setting, one thread a
+run, with
+a load of 5 to 10 on the 8 cores. The table gives the four-record means
+and the time points of a run, which do not depend on the load.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 28 18 18 18 18
 
-   * - Print step
+   * - Setting
      - tt, mean of four
      - slow_cold, mean of four
+     - Time points
      - Wall time a run
-   * - 10 ps
-     - 50.67 dB
-     - 48.85 dB
-     - 17.4 to 20.6 min
-   * - 20 ps
-     - 48.87 dB (47.56, 51.98, 46.14, 49.79)
-     - 46.95 dB (52.48, 40.88, 49.33, 45.12)
-     - 12.3 to 13.5 min
-   * - 50 ps
-     - 48.26 dB (46.27, 51.61, 48.97, 46.19)
-     - 47.13 dB (48.66, 41.35, 50.23, 48.28)
-     - 7.4 to 9.1 min
+   * - 5 ps print step (reference)
+     - 47.57 dB
+     - 47.07 dB
+     - 186,300 to 186,600
+     - 22.8 to 26.4 min
+   * - 10 ps print step
+     - 47.44 dB
+     - 48.13 dB
+     - 94,200 to 94,800
+     - 12.2 to 14.4 min
+   * - 10 ps print step, 20 ps maximum step
+     - 49.11 dB
+     - 46.46 dB
+     - 51,800 to 53,000
+     - 8.0 to 8.7 min
+   * - 10 ps print step, 50 ps maximum step
+     - 48.29 dB
+     - 46.37 dB
+     - 29,200 to 31,100
+     - 4.9 to 7.0 min
 
-Both coarser steps read 1.7 to 2.4 dB below the 10 ps step at both corners,
-outside the 1 dB that an honest setting must keep, so the loop bench stays
-at 10 ps and 17 to 21 minutes a corner. A finer step than 10 ps was not
-run. With that step, CI cannot take two more loop runs for a mismatch row
-at slow_cold within its time, so that row is not added.
+The 10 ps step itself reads 1.06 dB away from 5 ps at slow_cold, so 5 ps is
+the reference. A 50 ps maximum step with a 10 ps print step lies within
+0.72 dB of it at both corners and is the loop bench's setting. Single
+records scatter with a standard deviation of 1.1 to 2.3 dB, so a
+difference of two four-record means has a standard deviation of 0.9 to
+1.4 dB, and the 1 dB criterion is at the limit of what four records show.
+The differences change sign between the corners, which points to scatter
+rather than a loss from the step. A 50 ps step also moves x1 by up to
+4.3 mV from a 2.5 ps run over the first 100 ns, against 1.1 mV at 10 ps,
+about 1% of x1's peak. KLU gave the same time points and the same code
+record as the default solver, and no gain in time.
+
+Section 3's four records at 10 ps (50.67 and 48.85 dB) were run with the
+comparator as it was before its back end was resized. So were the first
+comparisons of 20 and 50 ps print steps, which read 1.7 to 2.4 dB below
+10 ps and kept the bench at 10 ps. The table above replaces them.

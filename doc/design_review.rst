@@ -180,10 +180,11 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
      - Decision time read 0.907 ns at slow_cold on the schematic against
        1.1 ns, before any wiring was drawn.
      - serious
-     - The core is drawn and passes DRC and LVS, and its decision time is
-       judged as extracted in signoff/qcore.toml. It is not met yet, and
-       the loop still simulates the schematic core (design notes 1.6).
-     - quantizer bench in signoff/qcore.toml (row open)
+     - The core is drawn and passes DRC and LVS. Its decision time is met
+       as extracted at tt and fast_hot and missed at the slow corners after
+       three recorded attempts (design notes 1.6).
+     - quantizer bench in signoff/qcore.toml (row open at the slow
+       corners)
    * - 4
      - The Gm-C trim moved Gm by -16% and +5% for a bias range of plus or
        minus 50%, and Gm read 47.3 uS at slow_hot.
@@ -197,7 +198,29 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
        took 18 to 20 minutes a corner, and CI had no room for more loop
        rows.
      - moderate
-     - The print step was compared over four records at tt and slow_cold.
-       20 and 50 ps read about 2 dB low, so the bench stays at 10 ps
-       (design notes 5).
-     - loop bench
+     - The steps were compared over four records at tt and slow_cold
+       against a 5 ps reference. The bench keeps a 10 ps print step and
+       lets the internal step grow to 50 ps, within 0.72 dB of the
+       reference and a third of the time (design notes 5).
+     - loop bench, and the row sndr_mismatch_slow that the time saved
+       makes room for
+   * - 6
+     - The quantizer bench stepped y 5 mV beyond the ideal thresholds, so
+       the systematic threshold error (up to 3.5 mV on the schematic and
+       11.5 mV as extracted) entered the overdrive and some decisions came
+       out wrong.
+     - serious
+     - The bench finds each comparator's trip point first and counts the
+       overdrive from it. Its 100 Ohm source became 10 Ohm, because
+       DAC2's step was still on y at the next edge after a slow decision
+       (design notes 1.5).
+     - quantizer bench, which prints the trip points
+   * - 7
+     - As extracted, d changed 335 ps after the falling clock edge at
+       slow_cold, the loop delay reached 0.582 T and the loop read 39 dB.
+     - serious
+     - Retiming latch and its buffers twice as wide, 266 ps and 0.560 T
+       (design notes 1.7). slow_hot still read 39.49 dB with the extracted
+       core, so the modulator's rows stay on the schematic core.
+     - loop bench with the extracted core in a scratch run (open, listed
+       in signoff/pending)

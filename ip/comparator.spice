@@ -9,24 +9,24 @@ xmb   ib     ib     vss    vss  sg13_lv_nmos w=2u   l=4u    ng=1   $ one third o
 * input pair, degenerated
 xm1   on     inp    sa1    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2   $ weak inversion, area for 3.9 mV/um mismatch
 xm2   op     inn    sa2    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2
-xra   sa1    sa2    vss    rppd w=1u l=28u                         $ 7.5 kOhm, 0.15 V at 20 uA keeps the 133 mV thresholds linear
-xt1   sa1    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2   $ 20 uA, long for matching, 0.1 V saturation
-xt2   sa2    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2
+xra   sa1    sa2    vss    rppd w=1u l=14u                         $ 3.75 kOhm, 0.15 V at 40 uA keeps the 133 mV thresholds linear
+xt1   sa1    ib     vss    vss  sg13_lv_nmos w=24u  l=4u    ng=4   $ 40 uA, long for matching, 0.1 V saturation
+xt2   sa2    ib     vss    vss  sg13_lv_nmos w=24u  l=4u    ng=4
 
 * reference pair, degenerated
 xm3   op     refp   sb1    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2   $ matches the input pair
 xm4   on     refn   sb2    vss  sg13_lv_nmos w=10u  l=0.5u  ng=2
-xrb   sb1    sb2    vss    rppd w=1u l=28u
-xt3   sb1    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2   $ interleaved with xt1 and xt2 in layout
-xt4   sb2    ib     vss    vss  sg13_lv_nmos w=12u  l=4u    ng=2
+xrb   sb1    sb2    vss    rppd w=1u l=14u
+xt3   sb1    ib     vss    vss  sg13_lv_nmos w=24u  l=4u    ng=4   $ interleaved with xt1 and xt2 in layout
+xt4   sb2    ib     vss    vss  sg13_lv_nmos w=24u  l=4u    ng=4
 
 * loads and reset
-xrlp  vdd    op     vss    rppd w=1u l=34u                         $ 9 kOhm, 0.36 V drop at 40 uA
-xrln  vdd    on     vss    rppd w=1u l=34u
+xrlp  vdd    op     vss    rppd w=1u l=13.5u                       $ 3.5 kOhm, 0.28 V drop at 80 uA keeps the StrongARM pair strong at slow_cold
+xrln  vdd    on     vss    rppd w=1u l=13.5u
 xsw   op     rstg   on     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   $ on only while the StrongARM has resolved
 
 * StrongARM, evaluates while clk is high
-xs0   ns     clk    vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2   $ not scaled with the pair, keeps the clock edge fast
+xs0   ns     clk    vss    vss  sg13_lv_nmos w=8u   l=0.13u ng=4   $ wide, so the wired sn and sp fall fast at slow_cold
 xs1   x1     op     ns     vss  sg13_lv_nmos w=8u   l=0.3u  ng=4   $ sets the common-mode fall of the wired sn and sp
 xs2   x2     on     ns     vss  sg13_lv_nmos w=8u   l=0.3u  ng=4
 xs3   sn     sp     x1     vss  sg13_lv_nmos w=4u   l=0.2u  ng=2   $ regeneration against about 30 fF of wiring
@@ -69,18 +69,18 @@ xl7   srqb   bn     lb     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 xl8   lb     srq    vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * latch output buffers
-xo1   sa     srqb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ keeps the retiming load off the SR latch
-xo2   sa     srqb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xo3   sb     srq    vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xo4   sb     srq    vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xo1   sa     srqb   vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ keeps the retiming load off the SR latch
+xo2   sa     srqb   vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xo3   sb     srq    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+xo4   sb     srq    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 
 * retiming latches, transparent while clk is low
 * Clocked inverters drive q and qb straight, one stage after the clock, to meet the
 * 100 ps from the falling clock edge. The clock devices sit next to the outputs.
-xr1   ra     sa     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4   $ drives DAC1, DAC2 and the decimator
-xr2   qb     clk    ra     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
-xr3   qb     clkb   rb     vss  sg13_lv_nmos w=4u   l=0.13u ng=2
-xr4   rb     sa     vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xr1   ra     sa     vdd    vdd  sg13_lv_pmos w=16u  l=0.13u ng=8   $ drives DAC1, DAC2 and the decimator
+xr2   qb     clk    ra     vdd  sg13_lv_pmos w=16u  l=0.13u ng=8
+xr3   qb     clkb   rb     vss  sg13_lv_nmos w=8u   l=0.13u ng=4
+xr4   rb     sa     vss    vss  sg13_lv_nmos w=8u   l=0.13u ng=4
 xr5   ka     qb     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ keeper, weak against xr1 to xr4
 xr6   ka     qb     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 xr7   qb     clk    fa     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -88,10 +88,10 @@ xr8   fa     ka     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 xr9   qb     clkb   ga     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 xr10  ga     ka     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-xr11  rc     sb     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
-xr12  q      clk    rc     vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
-xr13  q      clkb   rd     vss  sg13_lv_nmos w=4u   l=0.13u ng=2
-xr14  rd     sb     vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
+xr11  rc     sb     vdd    vdd  sg13_lv_pmos w=16u  l=0.13u ng=8
+xr12  q      clk    rc     vdd  sg13_lv_pmos w=16u  l=0.13u ng=8
+xr13  q      clkb   rd     vss  sg13_lv_nmos w=8u   l=0.13u ng=4
+xr14  rd     sb     vss    vss  sg13_lv_nmos w=8u   l=0.13u ng=4
 xr15  kb     q      vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 xr16  kb     q      vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 xr17  q      clk    fb     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -312,9 +312,9 @@ class Block:
                 self.rows.append((side, self.slots(row)))
         self.need = max(x + slot for _, placed in self.rows for _, x, slot, _ in placed) + MARGIN
 
-    def finish(self, width, through=(), reserved=()):
-        """Fix the width, keep `through` columns free for Metal5 from the block below and
-        `reserved` columns free on Metal3, route."""
+    def finish(self, width, through=(), reserved=(), keep=()):
+        """Fix the width, keep `through` columns free for Metal5 from the block below,
+        `reserved` columns and their neighbours and the `keep` columns free on Metal3, route."""
         self.width = snap(max(width, self.need))
         for n in self.right:
             side, placed = self.rows[n]
@@ -322,7 +322,7 @@ class Block:
             self.rows[n] = (side, [(i, x + shift, slot, origin + shift) for i, x, slot, origin in placed])
         self.columns = [round(MARGIN + 0.3 + k * PITCH, 3) for k in range(int((self.width - 2 * MARGIN - 0.6) / PITCH) + 1)]
         self.taken = {"m5": {round(c + k * PITCH, 3) for _, c in through for k in (-1, 0, 1)},
-                      "m3": {c for c in self.columns if any(abs(c - r) < PITCH + 0.05 for r in reserved)}}
+                      "m3": {c for c in self.columns if any(abs(c - r) < PITCH + 0.05 for r in reserved)} | set(keep)}
         self.through = through
         self.allocate()
         self.tracks()
@@ -594,10 +594,10 @@ CROSSING = 1.6          # strip width taken by one crossover
 def front_half():
     """Preamplifier half: a part of every pair device, tail and degeneration resistor, and one load."""
     pairs = [mos(n + "/a", COMPARATOR, (5, 2)) for n in ("xm1", "xm2", "xm3", "xm4")]
-    tails = [mos("xmb/a", COMPARATOR, (1, 1))] + [mos(n + "/a", COMPARATOR, (6, 1)) for n in ("xt1", "xt2", "xt3", "xt4")]
+    tails = [mos("xmb/a", COMPARATOR, (1, 1))] + [mos(n + "/a", COMPARATOR, (12, 2)) for n in ("xt1", "xt2", "xt3", "xt4")]
     load = resistor("xrlp", COMPARATOR, "vdd")
-    degeneration = [resistor("xra/a", COMPARATOR, ends=("sa1", "xra_mid"), length=14),
-                    resistor("xrb/a", COMPARATOR, ends=("sb1", "xrb_mid"), length=14)]
+    degeneration = [resistor("xra/a", COMPARATOR, ends=("sa1", "xra_mid"), length=7),
+                    resistor("xrb/a", COMPARATOR, ends=("sb1", "xrb_mid"), length=7)]
     below = [pairs + [Zone(*RISERS)], [load], tails, degeneration]
     return Block("front", below, [], ANALOG, RISERS, LOWER_AXIS, (0, 1, 2, 3))
 
@@ -606,7 +606,7 @@ def core_half():
     """StrongARM, detector, SR latch and retiming half on the op side, the StrongARM at the axis."""
     nmos = "xr8 xr7 xr5 xr3 xr4 xo1 xl6 xl5 xi1 xs3 xs1 xs0/a xd1 xd5"
     pmos = "xr10 xr9 xr6 xr2 xr1 xo2 xl8 xl7 xi2 xs9 xs7 xs5 xd2"
-    part = {"xs0/a": (2, 1)}
+    part = {"xs0/a": (4, 2)}
     room = Zone()
     room.width = Zone(*RISERS).width
     lower = [Zone(*EXITS)] + [mos(n, COMPARATOR, part.get(n)) for n in nmos.split()] + [room]
@@ -652,12 +652,50 @@ def crossover(cell, width, x, a, b):
     rect(cell, "m4", far - 0.145, a - 0.1, width, a + 0.1)
 
 
-def join(cell, block, width, done=()):
+def balanced_crossover(cell, width, x, near, far, a, b):
+    """As crossover, the Metal5 step at x and the other net's jog on Metal2 from near to far."""
+    rect(cell, "m4", 0, a - 0.1, x + 0.145, a + 0.1)
+    rect(cell, "m5", x - 0.1, min(a, b) - 0.145, x + 0.1, max(a, b) + 0.145)
+    via(cell, "v4", x, a)
+    via(cell, "v4", x, b)
+    rect(cell, "m4", x - 0.145, b - 0.1, width, b + 0.1)
+    rect(cell, "m4", 0, b - 0.1, near + 0.145, b + 0.1)
+    rect(cell, "m3", near - 0.1, min(a, b) - 0.145, near + 0.1, max(a, b) + 0.145)
+    via(cell, "v3", near, b)
+    via(cell, "v2", near, a)
+    rect(cell, "m2", near - 0.145, a - 0.1, far + 0.145, a + 0.1)
+    rect(cell, "m3", far - 0.1, a - 0.36, far + 0.1, a + 0.36)
+    via(cell, "v2", far, a)
+    via(cell, "v3", far, a)
+    rect(cell, "m4", far - 0.145, a - 0.1, width, a + 0.1)
+
+
+def symmetric_crossover(cell, width, c, a, b):
+    """Each net leaves its level on a Metal3 riser and runs on Metal2 at the other level,
+    a from c - 2 to c + 2 columns, b from c - 1 to c + 3, so both cross the same stubs."""
+    for level, other, near, far in ((a, b, c - 2 * PITCH, c + 2 * PITCH), (b, a, c - PITCH, c + 3 * PITCH)):
+        rect(cell, "m4", 0, level - 0.1, near + 0.145, level + 0.1)
+        via(cell, "v3", near, level)
+        rect(cell, "m3", near - 0.1, min(a, b) - 0.145, near + 0.1, max(a, b) + 0.145)
+        via(cell, "v2", near, other)
+        rect(cell, "m2", near - 0.145, other - 0.1, far + 0.145, other + 0.1)
+        via(cell, "v2", far, other)
+        rect(cell, "m3", far - 0.1, other - 0.36, far + 0.1, other + 0.36)
+        via(cell, "v3", far, other)
+        rect(cell, "m4", far - 0.145, other - 0.1, width, other + 0.1)
+
+
+def join(cell, block, width, done=(), balanced=None, symmetric=None):
     """Bridges and crossovers between a block's axis side and its mirror image."""
     levels = edge(block)
     pairs = sorted({tuple(sorted((net, SWAP[net]))) for net in levels if SWAP.get(net) in levels})
     for k, (a, b) in enumerate(pairs):
-        crossover(cell, width, 0.85 + k * CROSSING, levels[a], levels[b])
+        if symmetric:
+            symmetric_crossover(cell, width, symmetric, levels[a], levels[b])
+        elif balanced:
+            balanced_crossover(cell, width, *balanced(k), levels[a], levels[b])
+        else:
+            crossover(cell, width, 0.85 + k * CROSSING, levels[a], levels[b])
     crossed = {net for pair in pairs for net in pair}
     for net, y in levels.items():
         if net not in crossed and net not in done:
@@ -667,22 +705,45 @@ def join(cell, block, width, done=()):
 
 
 def stack(upper, local):
-    """The reset NOR's series pull-up and the reset switch, on the axis beside the StrongARM crossovers."""
-    pairs = len({tuple(sorted((net, SWAP[net]))) for net in edge(upper) if SWAP.get(net) in edge(upper)})
-    start = 0.85 + pairs * CROSSING
-
+    """The reset NOR's series pull-up and the reset switch, on the axis over the StrongARM crossovers."""
     # The switch's left strip takes op from the left half and its right strip on from the right one.
     (op, gate, on, body), model, size = COMPARATOR["xsw"]
     switch = mos("xsw", {"xsw": ((on, gate, op, body), model, size)})
     middle = switch.width / 2
     switch.pins = [switch.pins[0], (on, -0.5, middle + 0.05, switch.width + 0.5, 1), (op, -0.92, -0.5, middle - 0.05, 1)]
     devices = [mos("xd7", COMPARATOR), switch, mos("xd8", COMPARATOR)]
+    for device in devices[::2]:
+        device.room = 2
     tallest = max(item.high for _, placed in upper.rows if _ == "high" for item, *_ in placed)
     for device in devices:
         device.high = tallest
-    strip = Block("axis", [], [[start - MARGIN - 0.3] + devices], CLOCKS)
+    strip = Block("axis", [], [devices], CLOCKS)
     strip.shielded = False
-    strip.finish(0, reserved=[0.85 + k * CROSSING + d for k in range(pairs) for d in (-0.55, 0, 0.55)])
+
+    # rstg swings rail to rail as the reset opens, so the switch's gate stub runs between
+    # the op and on stubs, one column from each, to kick both alike
+    grid = [round(MARGIN + 0.3 + k * PITCH, 3) for k in range(100)]
+    centre = min(grid, key=lambda c: abs(c - strip.origin_of(switch) - switch.width / 2))
+    wanted = {centre: gate, round(centre - PITCH, 3): op, round(centre + PITCH, 3): on}
+
+    # The StrongARM pairs cross near the middle of the strip, so each net of a pair runs
+    # as far on one level as its partner does, beside the same neighbours (clkbi above sn).
+    # Their risers take four Metal3 columns that the devices' stubs leave free.
+    width = snap(strip.need)
+    risers = lambda c: {round(c + k * PITCH, 3) for k in (-2, -1, 2, 3)}
+    strip.crossing = min((c for c in grid if not risers(c) & set(wanted) and 3 * PITCH < c < width - 4 * PITCH),
+                         key=lambda c: abs(c - (width - PITCH) / 2))
+    strip.finish(0, keep=tuple(risers(strip.crossing)))
+    mine = {net: n for n, (net, column, index, y, layer, left, right, item) in enumerate(strip.pins) if item is switch}
+    for column, net in wanted.items():
+        n = mine[net]
+        old = strip.pins[n][1]
+        for k, other in enumerate(strip.pins):
+            if k != n and other[4] == "m3" and abs(other[1] - column) < 1e-6:
+                strip.pins[k] = (other[0], old) + other[2:]
+        _, _, index, y, layer, left, right, item = strip.pins[n]
+        assert left + 0.145 <= column <= right - 0.145, (net, column, left, right)
+        strip.pins[n] = (net, column, index, y, layer, left, right, item)
     used = {round(upper.slot[net], 3) for net in edge(upper)}
     free = [n for n in range(int(upper.shield) + 1, 200) if n not in used and n + 0.5 not in used
             and all(abs(n - u) >= 1 for u in used)]
@@ -742,9 +803,13 @@ def main():
     # one slice: a half, the axis strip, the half mirrored
     axis = stack(upper, channels["core"])
     bottom = layout.create_cell("axis_front")
-    crossings = join(bottom, lower, axis.width)
-    assert 0.85 + crossings * CROSSING < axis.width
-    join(axis.cell, upper, axis.width, done=set(axis.slot))
+    # The preamplifier's pairs lie on neighbouring tracks, so their crossings step one
+    # column apart around the middle of the strip.
+    middle = snap(axis.width / 2)
+    crossings = join(bottom, lower, axis.width, balanced=lambda k: (middle + k * PITCH, middle + (k - 2) * PITCH,
+                                                                   middle + (k + 2) * PITCH))
+    assert middle - 2 * PITCH > MARGIN and middle + (crossings + 1) * PITCH < axis.width - MARGIN
+    join(axis.cell, upper, axis.width, done=set(axis.slot), symmetric=axis.crossing)
     half, gap = lower.width, axis.width
     span = 2 * half + gap
     piece = layout.create_cell("comparator")

@@ -90,10 +90,13 @@ The blocks and their files are listed below.
 | ip/modulator.spice | the whole modulator |
 | layout/qcore.py | the drawn quantizer core (three comparators, ladder, DAC2, clock buffers) from the PDK's PCells |
 
-The quantizer core is drawn: it passes DRC and LVS in signoff/qcore.toml, but
-as extracted it does not yet decide every 5 mV step in time, so its
-decision_time row is open and the modulator's benches still simulate the
-schematic core with estimated wire loads (doc/design_notes.rst, section 1.6).
+The quantizer core is drawn. It passes DRC and LVS in signoff/qcore.toml,
+where its decision time is judged as extracted: met at tt and fast_hot, not
+yet at the slow corners. With the extracted core the loop converts at four
+of its five settings but read 39.49 dB at slow_hot, so the modulator's
+benches still simulate the schematic core (doc/design_notes.rst, sections
+1.6 and 1.7). Wire loads between the blocks are estimates in
+ip/modulator.spice.
 
 ![The drawn quantizer core](doc/qcore_layout.png)
 
@@ -111,7 +114,7 @@ A fresh machine needs the tools listed below, which the CI script checks.
 Two commands set the project up and exercise it:
 
     make test   # installs the Python packages and runs the measurement tests
-    make sim    # runs the typical-corner loop (about 20 minutes) and writes doc/loop_spectrum_tt.png
+    make sim    # runs the typical-corner loop (about 10 minutes) and writes doc/loop_spectrum_tt.png
     make layout # draws build/layout/qcore.gds and writes doc/qcore_layout.png
     make qcore  # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
 
