@@ -428,6 +428,10 @@ six decisions.
      - 1.20 ns
      - 0.50 ns
 
+As committed, with the wider retiming latch of section 1.7, the CI run of
+commit 3f096c3 read 0.667 ns at tt, 1.253 ns at slow_cold, 1.219 ns at
+slow_hot and 0.509 ns at fast_hot.
+
 Two SR latches that set srq one gate after sn falls were tried in attempt
 3 and not kept. NAND gates on sn and sp loaded them by the latch's state
 (the NMOS on sn conducts into a grounded or a floating node), so every
@@ -495,12 +499,14 @@ them is a row, and the loop converts at every corner with them.
      - Figure
      - Note
    * - d changes within 100 ps of the falling clock edge
-     - 145 ps at slow_cold and slow_hot (quantizer bench, CI run of commit
-       2f0edee)
+     - 143 ps at slow_cold on the schematic and 266 ps at slow_cold and
+       slow_hot as extracted (quantizer bench, CI run of commit 3f096c3)
      - The rising output waits for the second clock stage and a PMOS stack
-       into about 40 fF. The loop delay stays within its 0.55 T budget
-       (0.518 to 0.544 T in the loop bench, same run). A faster latch was
-       tried and not kept (section 1.3).
+       into the d line, which carries about 100 fF of wiring as extracted.
+       The loop delay stays within its 0.55 T budget on the schematic
+       (0.518 to 0.530 T in the loop bench, same run) and reached 0.560 T
+       with the extracted core (section 1.7). A faster latch was tried and
+       not kept (section 1.3).
    * - Preamplifier lag at most 60 ps
      - about 180 ps at tt with the earlier 9 kOhm loads (time constant read
        off a scratch transient), not measured again since

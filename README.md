@@ -22,22 +22,22 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 2f0edee (2026-12-20, 32 minutes on 8 cores, verdict SIGNOFF OPEN for both configurations). Every figure of signoff/iron_delta.toml is from the schematic with estimated wire loads. The quantizer core is drawn, but its extracted decision_time row in signoff/qcore.toml is not met yet, so no row of the modulator is extracted.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 3f096c3 (2026-12-20, 16 minutes on 8 cores, verdict SIGNOFF OPEN for both configurations). The rows of signoff/iron_delta.toml are judged on the schematics, with estimated wire loads between blocks. The drawn quantizer core is judged as extracted in signoff/qcore.toml, and its figures stand beside the schematic ones.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| decision_time | <= 1.1 ns | 0.873 ns | slow_cold | schematic | met on the schematic |
-| decision_time | <= 1.1 ns | none | | extracted (signoff/qcore.toml) | open, some decisions wrong or missing as extracted |
-| threshold_error | <= 30 mV | 16.6 mV | tt, worst of 30 samples | schematic | met on the schematic |
+| decision_time | <= 1.1 ns | 0.800 ns | slow_cold | schematic | met on the schematic |
+| decision_time | <= 1.1 ns | 1.253 ns | slow_cold | extracted (signoff/qcore.toml) | open, met at tt (0.667 ns) and fast_hot (0.509 ns), missed at slow_hot (1.219 ns) and slow_cold |
+| threshold_error | <= 30 mV | 21.8 mV | tt, worst of 30 samples | schematic | met on the schematic |
 | ota_ugf | >= 250 MHz | 508 MHz | slow_hot | schematic | met |
 | ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
 | ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | schematic | met |
 | gm_cm_pm | >= 45 deg | 52.3 deg | fast_hot | schematic | met |
 | psr | >= 40 dB | 46.87 dB | tt, worst of 30 samples | schematic | met |
 | psr_stretch | >= 50 dB | 46.87 dB | tt, worst of 30 samples | schematic | missed (stretch, gates nothing) |
-| sndr_typical | >= 40 dB | 48.2 dB | tt | schematic | met |
-| sndr | >= 40 dB | 48.1 dB | fast_hot | schematic | met |
-| power | <= 10 mW | 4.17 mW | tt | schematic | met |
+| sndr_typical | >= 40 dB | 47.1 dB | tt | schematic | met |
+| sndr | >= 40 dB | 47.1 dB | tt | schematic | met |
+| power | <= 10 mW | 4.58 mW | tt | schematic | met |
 | model_agreement | <= 5 dB | none | | | pending, the model is not built |
 | model_sndr | >= 46 dB | none | | | pending, the model is not built |
 | model_sndr_stretch | >= 50 dB | none | | | not built (stretch) |
@@ -47,12 +47,13 @@ The table below gives every row of the specification with its worst figure and c
 | flow_hold | >= 0 ns | none | | | pending, the flow is not built |
 | flow_violations | 0 | none | | | pending, the flow is not built |
 
-The drawn core itself passes DRC and LVS in the same run (22,975 um2). The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
+The drawn core passes DRC and LVS in the same run (25,965 um2). The quantizer bench first finds each comparator's trip point and then times decisions 5 mV beyond it. The trip points it printed lie within -2.1 to +7.7 mV of the ladder's taps as extracted, and the retiming latch's output d followed the falling clock edge after 266 ps at the slow corners as extracted, against 143 ps on the schematic. The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| sndr_lowrc_low_supply | >= 40 dB | 44.6 dB | fast_hot process, R and C, at 1.08 V | met |
-| sndr_mismatch | >= 40 dB | 48.0 dB | tt, worst of 2 samples | met |
+| sndr_lowrc_low_supply | >= 40 dB | 48.2 dB | fast_hot process, R and C, at 1.08 V | met |
+| sndr_mismatch | >= 40 dB | 48.4 dB | tt, worst of 2 samples | met |
+| sndr_mismatch_slow | >= 40 dB | 48.4 dB | slow_cold, worst of 2 samples | met |
 | dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
 | dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
 | psr_corners | >= 40 dB | 43.69 dB | slow_hot, nominal | met |
@@ -61,15 +62,15 @@ The loop bench prints more than its rows. Its figures at each corner, from the s
 
 | Corner | SNDR | x1 peak | y peak | Loop delay | Power | Wall time |
 |---|---|---|---|---|---|---|
-| tt | 48.2 dB | 0.427 V | 0.417 V | 0.525 T | 4.17 mW | 20 min |
-| slow_cold | 49.8 dB | 0.329 V | 0.344 V | 0.544 T | 3.12 mW | 20 min |
-| slow_hot | 50.2 dB | 0.374 V | 0.371 V | 0.538 T | 3.30 mW | 21 min |
-| fast_hot | 48.1 dB | 0.644 V | 0.538 V | 0.518 T | 5.32 mW | 20 min |
-| fast_hot at 1.08 V | 44.6 dB | 0.491 V | 0.500 V | 0.522 T | 3.80 mW | 20 min |
+| tt | 47.1 dB | 0.423 V | 0.450 V | 0.520 T | 4.58 mW | 5.5 min |
+| slow_cold | 47.7 dB | 0.328 V | 0.376 V | 0.530 T | 3.46 mW | 5.4 min |
+| slow_hot | 48.6 dB | 0.346 V | 0.376 V | 0.528 T | 3.63 mW | 5.5 min |
+| fast_hot | 52.7 dB | 0.546 V | 0.462 V | 0.518 T | 5.83 mW | 5.6 min |
+| fast_hot at 1.08 V | 48.2 dB | 0.490 V | 0.489 V | 0.524 T | 4.17 mW | 5.4 min |
 
-The wall time is that of each single-threaded ngspice run while up to eight ran at once. The thresholds bench took 1.9 to 2.8 minutes a sample in the same run. A single record scatters by 2 to 3 dB with the tone's phase, so doc/design_notes.rst (sections 3 and 5) gives four-record means at tt and slow_cold, and the ideal loop's figure at each corner.
+The wall time is that of each single-threaded ngspice run while up to eight ran at once. The loop bench keeps a 10 ps print step and lets ngspice's internal step grow to 50 ps (doc/design_notes.rst, section 5). A single record scatters by 2 to 3 dB with the tone's phase, so the design notes (sections 3 and 5) give four-record means at tt and slow_cold, and the ideal loop's figure at each corner. With the extracted core in place of the schematic one, scratch runs of the loop read 47.2 dB at tt, 46.5 dB at slow_cold and 45.0 dB at fast_hot with 1.08 V, but 39.5 dB at slow_hot, so the modulator's rows stay on the schematic core (design notes, section 1.7).
 
-![Output spectrum at tt, CI run of commit 2f0edee](doc/loop_spectrum_tt.png)
+![Output spectrum at tt, CI run of commit 3f096c3](doc/loop_spectrum_tt.png)
 
 ## 2 Blocks
 
