@@ -477,9 +477,13 @@ maximum step of section 5.
    * - With the wider latch, the whole set read 47.21 dB at tt, 46.46 dB
        at slow_cold and 44.96 dB at fast_hot with 1.08 V, but 39.49 dB at
        slow_hot (loop delay 0.564 T), below the 40 dB of the sndr row.
-     - Not found yet. slow_hot has the lowest Gm-C coefficient (k2 0.77,
-       ideal loop 46.8 dB, section 3) and the slowest decisions after
-       slow_cold, and one record scatters by 2 to 3 dB.
+     - Not found yet. Three more records at slow_hot that differ only in
+       the tone's phase (6.75, 14.85 and 22.95 degrees) read 40.90, 42.55
+       and 42.00 dB (mean of four 41.2 dB, loop delay 0.558 to 0.564 T),
+       against 48.56 dB with the schematic core at phase 0 (0.528 T), so
+       the loss is not the scatter of one record. slow_hot has the lowest
+       Gm-C coefficient (k2 0.77, ideal loop 46.8 dB, section 3), which
+       leaves the least room for the added loop delay.
      - None yet. The layout key was taken out of signoff/iron_delta.toml
        again, so the modulator's rows are judged on the schematic core.
        The extracted loop is listed in signoff/pending (qcore_layout).

@@ -68,7 +68,7 @@ The loop bench prints more than its rows. Its figures at each corner, from the s
 | fast_hot | 52.7 dB | 0.546 V | 0.462 V | 0.518 T | 5.83 mW | 5.6 min |
 | fast_hot at 1.08 V | 48.2 dB | 0.490 V | 0.489 V | 0.524 T | 4.17 mW | 5.4 min |
 
-The wall time is that of each single-threaded ngspice run while up to eight ran at once. The loop bench keeps a 10 ps print step and lets ngspice's internal step grow to 50 ps (doc/design_notes.rst, section 5). A single record scatters by 2 to 3 dB with the tone's phase, so the design notes (sections 3 and 5) give four-record means at tt and slow_cold, and the ideal loop's figure at each corner. With the extracted core in place of the schematic one, scratch runs of the loop read 47.2 dB at tt, 46.5 dB at slow_cold and 45.0 dB at fast_hot with 1.08 V, but 39.5 dB at slow_hot, so the modulator's rows stay on the schematic core (design notes, section 1.7).
+The wall time is that of each single-threaded ngspice run while up to eight ran at once. The loop bench keeps a 10 ps print step and lets ngspice's internal step grow to 50 ps (doc/design_notes.rst, section 5). A single record scatters by 2 to 3 dB with the tone's phase, so the design notes (sections 3 and 5) give four-record means at tt and slow_cold, and the ideal loop's figure at each corner. With the extracted core in place of the schematic one, scratch runs of the loop read 47.2 dB at tt, 46.5 dB at slow_cold and 45.0 dB at fast_hot with 1.08 V, but 39.5 dB at slow_hot (41.2 dB as the mean of four records that differ in the tone's phase), so the modulator's rows stay on the schematic core (design notes, section 1.7).
 
 ![Output spectrum at tt, CI run of commit 3f096c3](doc/loop_spectrum_tt.png)
 
