@@ -588,7 +588,6 @@ class Block:
 # tracks cross over, and it holds the reset NOR's series pull-up, which has no mirror image.
 LOWER_AXIS = {"op", "on", "sa1", "sa2", "sb1", "sb2", "xra_mid", "xrb_mid"}
 UPPER_AXIS = {"ns", "rstg", "dn", "op", "sn", "sp", "srq", "srqb"}
-CROSSING = 1.6          # strip width taken by one crossover
 
 
 def front_half():
@@ -636,24 +635,9 @@ def edge(block):
     return found
 
 
-def crossover(cell, width, x, a, b):
-    """Join the track at level a on the left to level b on the right, and b to a, on separate metals."""
-    rect(cell, "m4", 0, a - 0.1, x + 0.145, a + 0.1)
-    rect(cell, "m5", x - 0.1, min(a, b) - 0.145, x + 0.1, max(a, b) + 0.145)
-    via(cell, "v4", x, a)
-    via(cell, "v4", x, b)
-    rect(cell, "m4", x - 0.145, b - 0.1, width, b + 0.1)
-    near, far = x - 0.55, x + 0.55
-    rect(cell, "m4", 0, b - 0.1, near + 0.145, b + 0.1)
-    rect(cell, "m3", near - 0.1, min(a, b) - 0.145, near + 0.1, max(a, b) + 0.145)
-    rect(cell, "m3", near - 0.145, a - 0.1, far + 0.145, a + 0.1)
-    via(cell, "v3", near, b)
-    via(cell, "v3", far, a)
-    rect(cell, "m4", far - 0.145, a - 0.1, width, a + 0.1)
-
-
 def balanced_crossover(cell, width, x, near, far, a, b):
-    """As crossover, the Metal5 step at x and the other net's jog on Metal2 from near to far."""
+    """Join level a on the left to level b on the right, and b to a. a steps on Metal5 at x,
+    b jogs on Metal2 from near to far."""
     rect(cell, "m4", 0, a - 0.1, x + 0.145, a + 0.1)
     rect(cell, "m5", x - 0.1, min(a, b) - 0.145, x + 0.1, max(a, b) + 0.145)
     via(cell, "v4", x, a)
@@ -692,10 +676,8 @@ def join(cell, block, width, done=(), balanced=None, symmetric=None):
     for k, (a, b) in enumerate(pairs):
         if symmetric:
             symmetric_crossover(cell, width, symmetric, levels[a], levels[b])
-        elif balanced:
-            balanced_crossover(cell, width, *balanced(k), levels[a], levels[b])
         else:
-            crossover(cell, width, 0.85 + k * CROSSING, levels[a], levels[b])
+            balanced_crossover(cell, width, *balanced(k), levels[a], levels[b])
     crossed = {net for pair in pairs for net in pair}
     for net, y in levels.items():
         if net not in crossed and net not in done:
