@@ -33,6 +33,7 @@ rclk  clk_s  clk    50
 * takes up DAC2's step within 0.1 ns. Through 100 Ohm the step still moved y by
 * 14 mV at the next edge when a slow decision delayed d at slow_cold.
 .param vin=0 search=1 od=5m
+.csparam overdrive = {od}
 .param th2=0.1333 th1=0 th0=-0.1333
 .param a2={(1-search)*(th2-od)} b2={(1-search)*(th2+od)}
 .param a1={(1-search)*(th1+od)} b1={(1-search)*(th1-od)}
@@ -135,7 +136,7 @@ if length(time) < 10
 end
 let level = -1
 meas tran level find v(yd) at=12n
-if abs(level - t2 - 0.005) > 1e-4
+if abs(level - t2 - overdrive) > 1e-4
   echo "timing run not at the trip points: $&level"
   quit 1
 end

@@ -290,7 +290,8 @@ bias block's next revision.
      - The 100 Ohm source left 14 mV of DAC2's step on y at the next edge
        when a slow decision delayed d (scratch waveforms).
      - 10 Ohm, which takes the step up within 0.1 ns.
-   * - The thresholds bench took 3.1 minutes a sample on the extracted core.
+   * - The thresholds bench took 3.1 minutes a sample on the extracted core
+       (scratch nominal run at tt on an idle machine).
      - 25 transients of 1.8 ns each at a 5 ps step.
      - The clock edge comes at 0.1 ns and each transient stops at 1.5 ns
        with steps up to 20 ps. The 20 ps step alone moved one threshold of
@@ -387,6 +388,14 @@ configuration that runs the thresholds bench once with no mismatch.
      - Both nets jog alike across the same stubs (sn 26.0 and sp 25.9 fF).
        The trip points then read +1.6 to +6.3 mV at tt and +5.9 to +8.7 mV
        at fast_hot.
+   * - While the strip was reworked: DRC M3.d (Metal3 area) on the
+       crossing's pads, an LVS short of rstg into the StrongARM side, and
+       no free Metal3 column left for xd7's pins.
+     - Pads of 0.2 by 0.29 um, a crossing riser placed on the column that
+       the switch's stubs were moved to afterwards, and four columns kept
+       for the risers inside xd7's slot.
+     - Pads of 0.2 by 0.72 um, the risers chosen clear of the switch's
+       three columns, and two spare columns beside xd7 and xd8.
 
 The scratch figures above were read from the netlists of ``signoff run
 signoff/qcore.toml --only drc,lvs,pex`` and from nominal runs of the

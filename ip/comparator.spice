@@ -77,7 +77,7 @@ xo4   sb     srq    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 * retiming latches, transparent while clk is low
 * Clocked inverters drive q and qb straight, one stage after the clock, to meet the
 * 100 ps from the falling clock edge. The clock devices sit next to the outputs.
-xr1   ra     sa     vdd    vdd  sg13_lv_pmos w=16u  l=0.13u ng=8   $ drives DAC1, DAC2 and the decimator
+xr1   ra     sa     vdd    vdd  sg13_lv_pmos w=16u  l=0.13u ng=8   $ drives DAC1, DAC2, the decimator and about 100 fF of d wiring
 xr2   qb     clk    ra     vdd  sg13_lv_pmos w=16u  l=0.13u ng=8
 xr3   qb     clkb   rb     vss  sg13_lv_nmos w=8u   l=0.13u ng=4
 xr4   rb     sa     vss    vss  sg13_lv_nmos w=8u   l=0.13u ng=4

@@ -694,6 +694,8 @@ def stack(upper, local):
     middle = switch.width / 2
     switch.pins = [switch.pins[0], (on, -0.5, middle + 0.05, switch.width + 0.5, 1), (op, -0.92, -0.5, middle - 0.05, 1)]
     devices = [mos("xd7", COMPARATOR), switch, mos("xd8", COMPARATOR)]
+
+    # two spare columns each beside the crossing's risers
     for device in devices[::2]:
         device.room = 2
     tallest = max(item.high for _, placed in upper.rows if _ == "high" for item, *_ in placed)
@@ -722,6 +724,7 @@ def stack(upper, local):
         old = strip.pins[n][1]
         for k, other in enumerate(strip.pins):
             if k != n and other[4] == "m3" and abs(other[1] - column) < 1e-6:
+                assert other[5] + 0.145 <= old <= other[6] - 0.145, (other[0], old, other[5], other[6])
                 strip.pins[k] = (other[0], old) + other[2:]
         _, _, index, y, layer, left, right, item = strip.pins[n]
         assert left + 0.145 <= column <= right - 0.145, (net, column, left, right)
