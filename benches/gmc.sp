@@ -3,6 +3,10 @@ gmc bench: second-integrator Gm-C with its summing-node load
 * gmc.sp  Gm, linearity, trim range, CM loop margin, current
 * ==========================================================
 .include ../ip/gmc.spice
+.include ../ip/qcore.spice
+.include ../ip/comparator.spice
+.include ../ip/ladder.spice
+.include ../ip/dac2.spice
 
 * ----------------------------------------------------------
 * supply, bias and references
@@ -48,18 +52,15 @@ xdut  vdd 0 inp inn pinp pinn vcm ib trim2 trim1 trim0 gmc
 vop   pinp  outp  0
 von   pinn  outn  0
 
-* C_A1 0.72 pF and DAC2 3 x 98 fF per side, DAC bottoms at a mid code
+* C_A1 0.72 pF per side, and the quantizer core itself: DAC2, the three comparator
+* inputs and their wiring, as extracted when qcore has its layout. Its clock is held
+* low and it has its own supply, so idd_ma is the Gm-C alone.
 xca1p outp  xps   cap_cmim w=21.9u l=21.9u
 xca1n outn  xns   cap_cmim w=21.9u l=21.9u
-xd2p1 outp  vrefp cap_cmim w=8.08u l=8.08u
-xd2p2 outp  vrefp cap_cmim w=8.08u l=8.08u
-xd2p3 outp  vrefn cap_cmim w=8.08u l=8.08u
-xd2n1 outn  vrefn cap_cmim w=8.08u l=8.08u
-xd2n2 outn  vrefn cap_cmim w=8.08u l=8.08u
-xd2n3 outn  vrefp cap_cmim w=8.08u l=8.08u
-* estimate: comparator inputs and wiring
-cwp   outp  0     0.12p
-cwn   outn  0     0.12p
+vdq   vdq   0     {vdd}
+iqb   vdq   qib   10u
+vqck  qck   0     0
+xq    vdq 0 outp outn vrefp vrefn qck qib qd2 qd1 qd0 qd2b qd1b qd0b qcore
 
 * y hold, open until the sweeps
 rhp   outp  hp    1e12
@@ -84,15 +85,8 @@ xlc   vdl 0 xlp xln yp yn vcm ib2 tl2 tl1 tl0 pf2 vcp2 vcn2 cmg2 gmc_core
 xlf   vdl 0 sp sn vcm ib2 pf2 vcp2 vcn2 cmg2 gmc_cmfb
 xla1p yp    xls   cap_cmim w=21.9u l=21.9u
 xla1n yn    xls   cap_cmim w=21.9u l=21.9u
-xl2p1 yp    vrefp cap_cmim w=8.08u l=8.08u
-xl2p2 yp    vrefp cap_cmim w=8.08u l=8.08u
-xl2p3 yp    vrefn cap_cmim w=8.08u l=8.08u
-xl2n1 yn    vrefn cap_cmim w=8.08u l=8.08u
-xl2n2 yn    vrefn cap_cmim w=8.08u l=8.08u
-xl2n3 yn    vrefp cap_cmim w=8.08u l=8.08u
-* estimate: comparator inputs and wiring
-clwp  yp    0     0.12p
-clwn  yn    0     0.12p
+iqb2  vdq   qib2  10u
+xlq   vdq 0 yp yn vrefp vrefn qck qib2 lqd2 lqd1 lqd0 lqd2b lqd1b lqd0b qcore
 lbp   yp    sp    1g
 lbn   yn    sn    1g
 cip   inj   sp    1

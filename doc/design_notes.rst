@@ -456,14 +456,73 @@ missing and late decisions came from the bench, whose 100 Ohm source left
 14 mV of DAC2's step on y at the next edge when a slow decision delayed
 d. Through 10 Ohm every decision was right (section 1.5).
 
+Where the wiring costs the time was read from the committed core at
+slow_cold, for the rising decision of the middle comparator, in a scratch
+copy of the quantizer bench that writes the waveforms. The times from the
+clock edge are the following (picoseconds, schematic against extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Point
+     - Schematic
+     - Extracted
+   * - clki at half supply
+     - 88
+     - 130
+   * - sn and sp 0.3 V below the supply (common-mode fall)
+     - 218
+     - 314
+   * - sn and sp 0.1 V apart
+     - 433
+     - 659
+   * - bn at half supply
+     - 587
+     - 882
+   * - srqb at half supply
+     - 666
+     - 1026
+   * - srq at half supply
+     - 747
+     - 1165
+
+Every stage is about 1.5 times slower as extracted, and the longest step
+is the regeneration of sn and sp. Scratch edits of the extracted
+netlist's device sizes, with its wiring kept, gave the worst decision at
+slow_cold below (1.253 ns as extracted). None is an attempt on the row,
+and none was kept, because none closes the gap: the time lies in the
+wiring of every stage, which only the hand-wired cluster removes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Edit
+     - slow_cold
+   * - StrongARM cross-coupled pairs at L = 0.13 um
+     - 1.620 ns
+   * - the same pairs at L = 0.13 um and 1.5 times wider
+     - 1.288 ns
+   * - StrongARM input pair at L = 0.2 um
+     - 1.223 ns
+   * - output inverters and the SR latch's PMOS devices 1.5 times wider
+     - 1.152 ns
+   * - retiming latches' clock on a buffer of its own, off clki
+     - 1.168 ns
+
+The decision time stays in signoff/pending with its best figure until the
+whole specification is built.
+
 1.7 Loop with the extracted core
 --------------------------------
 
 With qcore's layout in signoff/iron_delta.toml, the loop bench simulates the
 extracted core. The figures are from ``signoff sim`` of a scratch
-configuration holding the loop bench, and from ``signoff sim
-signoff/iron_delta.toml loop`` with the layout key, all with the 50 ps
-maximum step of section 5.
+configuration holding the loop bench, from ``signoff sim
+signoff/iron_delta.toml loop`` with the layout key, and from ngspice runs of
+those decks with scratch edits of their netlists (not kept), all with the
+50 ps maximum step of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -486,22 +545,73 @@ maximum step of section 5.
    * - With the wider latch, the whole set read 47.21 dB at tt, 46.46 dB
        at slow_cold and 44.96 dB at fast_hot with 1.08 V, but 39.49 dB at
        slow_hot (loop delay 0.564 T), below the 40 dB of the sndr row.
-     - Not found yet. Three more records at slow_hot that differ only in
-       the tone's phase (6.75, 14.85 and 22.95 degrees) read 40.90, 42.55
-       and 42.00 dB (mean of four 41.2 dB, loop delay 0.558 to 0.564 T),
-       against 48.56 dB with the schematic core at phase 0 (0.528 T), so
-       the loss is not the scatter of one record. slow_hot has the lowest
-       Gm-C coefficient (k2 0.77, ideal loop 46.8 dB, section 3), which
-       leaves the least room for the added loop delay.
-     - None yet. The layout key was taken out of signoff/iron_delta.toml
-       again, so the modulator's rows are judged on the schematic core.
-       The extracted loop is listed in signoff/pending (qcore_layout).
+       Three more records at slow_hot that differ only in the tone's phase
+       (6.75, 14.85 and 22.95 degrees) read 40.90, 42.55 and 42.00 dB (mean
+       of four 41.2 dB). The schematic core at slow_hot read 48.56, 41.64,
+       46.35 and 48.14 dB at the same phases (mean of four 46.2 dB), so the
+       loss came with the drawn core. Its in-band bins lay flat at -46 to
+       -54 dBFS, bins 1 and 2 included, against -60 to -66 dBFS on the
+       schematic: an error that the NTF does not shape.
+     - Adjacent d lines were coupled by up to 52 fF (d2 to d1, of about
+       100 fF on each line), where they ran side by side in the top band
+       and up the periphery. An edge then came earlier or later by whether
+       its neighbour switched with it, so DAC1's timing depended on the
+       code. Single records at slow_hot and phase 0 with scratch edits of
+       the extracted netlist: every capacitor removed 48.48 dB, every
+       coupling capacitor replaced by its two ground halves 44.77 dB,
+       the d lines' capacitors removed 45.13 dB, sn's and sp's removed
+       42.66 dB.
+     - The d lines keep an empty track on each side in the band and in
+       the periphery's channel, and pass the periphery on Metal5 two
+       columns apart. The largest coupling between two d lines is now
+       16.9 fF (d1 to d2) and each line carries 42 to 68 fF. d changes
+       241 ps after the falling clock edge at the slow corners (266 ps
+       before).
+   * - The summing node held more capacitance than the plan: the extracted
+       core loads yp with 472 fF, against 376 fF for the schematic core
+       (a scratch AC run at tt, DAC2 included), because yp and yn run
+       across the three slices on 73 fF of wiring each. The gmc bench
+       loaded the Gm-C with DAC2's capacitors and an estimate of 0.12 pF,
+       so its C_T of 1.204 pF at tt read 55 fF low for the drawn core and
+       38 fF high for the schematic one.
+     - The estimate stood where the drawn core now stands.
+     - The gmc bench loads the Gm-C with qcore itself (clock held low, own
+       supply), extracted when qcore has its layout: C_T reads 1.259 pF at
+       tt. The degeneration resistor went from 3.1 to 2.8 kOhm (rppd
+       11.7 to 10.5 um), so Gm is 59.2 uS at code 100 and k2 = 1.006 at tt,
+       against 0.95 with the old Gm on the drawn core. C_A1 and DAC2 were
+       left as they are: their shares of C_T fall by 4.6%, which moved the
+       ideal loop's mean by less than its scatter in a scratch run.
+
+With both fixes in the committed circuits (scratch runs of ``signoff sim
+signoff/iron_delta.toml loop`` with the layout key), the records at phase 0
+read 45.23 dB at tt, 45.95 dB at slow_cold, 42.28 dB at slow_hot,
+43.99 dB at fast_hot and 47.19 dB at fast_hot with 1.08 V; under
+mismatch 47.84 and 50.94 dB at tt and 42.42 and 47.86 dB at slow_cold.
+The four records at slow_hot read 42.28, 46.22, 45.77 and 42.34 dB (mean
+44.15 dB, loop delay 0.549 to 0.570 T), against 46.2 dB on the schematic
+core. The loop converts at every corner with the extracted core, so
+qcore's layout key stands in signoff/iron_delta.toml. The goal of a
+four-record mean of 46 dB, each record at least 44 dB, is missed at
+slow_hot with the extracted core (best 44.15 dB, records down to
+42.28 dB), and the rest of the loss against the schematic core is not
+located yet.
+
+Single records at slow_hot change by 3 to 6 dB with any small change of
+the circuit, as they do with the tone's phase, so the scratch figures of
+one record above show where a loss is large, not its size. Two more
+scratch edits of the redrawn core's netlist at phase 0 read 40.53 dB
+with the d lines' capacitors removed and 46.05 dB with only the couplings
+between d lines replaced by ground halves, against 41.72 dB as extracted,
+and a Gm 11% higher than the committed one read 43.50, 42.32, 43.37 and
+41.33 dB (mean 42.6 dB) on the earlier layout.
 
 2. Budgets not met
 ==================
 
-The rows of the specification that are built are met on the schematic as
-listed in the README, but three block budgets of the plan are not. None of
+The rows of the specification that are built are met as listed in the
+README, with the quantizer core extracted, except the decision time at the
+slow corners. Three block budgets of the plan are not met either. None of
 them is a row, and the loop converts at every corner with them.
 
 .. list-table::
@@ -512,14 +622,15 @@ them is a row, and the loop converts at every corner with them.
      - Figure
      - Note
    * - d changes within 100 ps of the falling clock edge
-     - 143 ps at slow_cold on the schematic and 266 ps at slow_cold and
-       slow_hot as extracted (quantizer bench, CI run of commit 3f096c3)
+     - 143 ps at slow_cold on the schematic (CI run of commit 3f096c3) and
+       241 ps at slow_cold and slow_hot as extracted (quantizer bench,
+       ``signoff sim signoff/qcore.toml quantizer`` on the committed core)
      - The rising output waits for the second clock stage and a PMOS stack
-       into the d line, which carries about 100 fF of wiring as extracted.
+       into the d line, which carries 42 to 68 fF of wiring as extracted.
        The loop delay stays within its 0.55 T budget on the schematic
-       (0.518 to 0.530 T in the loop bench, same run) and reached 0.560 T
-       with the extracted core (section 1.7). A faster latch was tried and
-       not kept (section 1.3).
+       (0.518 to 0.530 T in the loop bench, CI run of commit 3f096c3) and
+       reads 0.525 to 0.570 T with the extracted core (section 1.7). A
+       faster latch was tried and not kept (section 1.3).
    * - Preamplifier lag at most 60 ps
      - about 180 ps at tt with the earlier 9 kOhm loads (time constant read
        off a scratch transient), not measured again since
@@ -527,16 +638,20 @@ them is a row, and the loop converts at every corner with them.
        50 fF of wiring on op and on as extracted. Their product, 0.18 ns
        with the wiring alone, is an estimate and not a measured lag.
    * - Gm-C trim over plus or minus 50% of the bias
-     - the bias moves by that much, Gm by -16% and +5% at tt (gmc bench,
-       gm_min_us and gm_max_us, CI run of commit 2fd9083)
+     - the bias moves by that much, Gm by -16.7% and +5.6% at tt (gmc
+       bench, gm_min_us and gm_max_us, ``signoff sim`` of the committed
+       Gm-C with the extracted core)
      - The pair runs in weak inversion with its degeneration, so Gm follows
-       the bias at about 0.15 of its rate. At slow_hot Gm is 47.3 uS at the
-       mid code and 50.4 uS at code 111, short of the 56 uS target.
+       the bias at about 0.15 of its rate. At slow_hot Gm is 50.0 uS at the
+       mid code and 53.3 uS at code 111, short of the 59.2 uS that k2 = 1
+       asks there.
 
 The gmc bench prints Gm T / C_T at codes 000, 100 and 111, with C_T the
-summing node's capacitance on one side as the bench measures it. The plan
-needs 0.146 at the mid code (k2 = 1). The table gives the figures of
-``signoff sim signoff/iron_delta.toml gmc`` at the four corners.
+summing node's capacitance on one side as the bench measures it: C_A1 and
+the quantizer core itself, extracted. The plan needs 0.146 at the mid code
+(k2 = 1). The table gives the figures of ``signoff sim
+signoff/iron_delta.toml gmc`` at the four corners, on the committed
+circuits with qcore's layout key.
 
 .. list-table::
    :header-rows: 1
@@ -549,31 +664,31 @@ needs 0.146 at the mid code (k2 = 1). The table gives the figures of
      - 111
      - Gm at 100, uS
    * - tt
-     - 1.204
+     - 1.259
      - 0.122
-     - 0.145
-     - 0.153
-     - 55.9
+     - 0.147
+     - 0.155
+     - 59.2
    * - slow_cold
-     - 1.307
-     - 0.109
-     - 0.130
-     - 0.138
-     - 54.2
+     - 1.363
+     - 0.110
+     - 0.132
+     - 0.140
+     - 57.5
    * - slow_hot
-     - 1.308
-     - 0.094
-     - 0.113
-     - 0.121
-     - 47.3
+     - 1.362
+     - 0.095
+     - 0.115
+     - 0.122
+     - 50.0
    * - fast_hot
-     - 1.101
+     - 1.157
      - 0.136
-     - 0.161
-     - 0.167
-     - 56.7
+     - 0.162
+     - 0.169
+     - 59.9
 
-At slow_hot even code 111 leaves k2 at 0.83, and the trim's range is left
+At slow_hot even code 111 leaves k2 at 0.84, and the trim's range is left
 as it is until the whole specification is built.
 
 3. Loss budget of the loop
@@ -678,10 +793,18 @@ The contributors at slow_cold, in the means above, are the following.
      - The four-record mean equals the ideal loop's within 0.1 dB.
 
 At slow_hot the ideal loop itself reaches only 46.8 dB, because the Gm-C's
-k2 is 0.77 at the mid trim code. At slow_hot and fast_hot only the CI
-records exist (README, section 1), not four-record means. The goal of a
-four-record mean of 46 dB at every corner is met at tt and slow_cold, and
-not shown at slow_hot and fast_hot.
+k2 is 0.77 at the mid trim code. Four records at slow_hot on the schematic
+core, with the circuits of commit 2491d8c, read 48.56, 41.64, 46.35 and
+48.14 dB (mean 46.2 dB), within the ideal loop's spread. With the extracted
+core and the committed circuits (k2 0.785 at slow_hot, section 2) the four
+records read 42.28, 46.22, 45.77 and 42.34 dB (mean 44.15 dB, section 1.7),
+so the drawn core still costs about 2 dB there. The four-record means at tt
+and slow_cold above were taken on the schematic core, and with the
+extracted core only the single records of section 1.7 and of the README
+exist at tt, slow_cold and fast_hot. The goal of a four-record mean of 46 dB
+at every corner, each record at least 44 dB, is met on the schematic core
+at tt, slow_cold and slow_hot, missed with the extracted core at slow_hot,
+and not shown at fast_hot.
 
 4. Crossed corners
 ==================

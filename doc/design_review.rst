@@ -183,8 +183,8 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
      - The core is drawn and passes DRC and LVS. Its decision time is met
        as extracted at tt and fast_hot and missed at the slow corners after
        three recorded attempts (design notes 1.6).
-     - quantizer bench in signoff/qcore.toml (row open at the slow
-       corners)
+     - quantizer bench on the extracted core in both configurations (row
+       open at the slow corners)
    * - 4
      - The Gm-C trim moved Gm by -16% and +5% for a bias range of plus or
        minus 50%, and Gm read 47.3 uS at slow_hot.
@@ -220,7 +220,27 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
        slow_cold, the loop delay reached 0.582 T and the loop read 39 dB.
      - serious
      - Retiming latch and its buffers twice as wide, 266 ps and 0.560 T
-       (design notes 1.7). slow_hot still read 39.49 dB with the extracted
-       core, so the modulator's rows stay on the schematic core.
-     - loop bench with the extracted core in a scratch run (open, listed
-       in signoff/pending)
+       (design notes 1.7), then 241 ps with the d lines spaced (finding 8).
+     - quantizer bench (d_delay_ns) and loop bench (loop_delay_t), on the
+       extracted core
+   * - 8
+     - With the extracted core the loop read 39.49 dB at slow_hot, with an
+       in-band floor that the NTF does not shape. Adjacent d lines were
+       coupled by up to 52 fF, so each d edge moved with its neighbour's
+       and DAC1's timing depended on the code.
+     - serious
+     - The d lines keep free tracks and columns on both sides in the
+       layout script (at most 16.9 fF between two d lines). With finding 9
+       the slow_hot records read 42.28 to 46.22 dB over four tone phases
+       (design notes 1.7).
+     - loop bench with qcore's layout key (row sndr at slow_hot), and
+       DRC, LVS and extraction in both configurations
+   * - 9
+     - The gmc bench loaded the Gm-C with an estimate of the comparator
+       inputs and wiring. The drawn core holds 55 fF more on each side of
+       y, so k2 read 0.95 at tt with the extracted core.
+     - moderate
+     - The gmc bench loads the Gm-C with qcore itself, extracted with its
+       layout (C_T 1.259 pF at tt), and the Gm-C's degeneration resistor
+       is 10% smaller for k2 = 1.007 (design notes 1.7).
+     - gmc bench (c_t_pf, gm_t_ct_100)

@@ -245,11 +245,12 @@ def ladder():
 
 
 class Zone:
-    """Room in a row for the exit columns of some nets, one free column between them."""
+    """Room in a row for the exit columns of some nets; clear keeps that many free columns
+    on each side of every exit."""
 
-    def __init__(self, *nets):
-        self.nets, self.kind, self.name, self.pins = nets, "zone", "zone", []
-        self.width, self.low, self.high = 2 * len(nets) * PITCH + 1.2, 0, 0
+    def __init__(self, *nets, clear=0):
+        self.nets, self.kind, self.name, self.pins, self.clear = nets, "zone", "zone", [], clear
+        self.width, self.low, self.high = (2 + 2 * clear) * len(nets) * PITCH + 1.2, 0, 0
 
 
 CAP_TAB = 9.8           # TopVia1 centre above a cap's origin
@@ -293,8 +294,10 @@ PAIRS = [("op", "on"), ("sn", "sp"), ("x1", "x2"), ("dn", "dp"), ("bn", "bp"), (
          ("ka", "kb"), ("fa", "fb"), ("ga", "gb"), ("q", "qb")]
 PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 SWAP = PARTNER
-# Fast StrongARM and latch nets keep an empty track on each side, against coupling
-FAST = {"sn", "sp", "srq", "srqb", "bn", "bp", "dn", "dp", "rstg"}
+# Fast StrongARM and latch nets keep an empty track on each side, against coupling. So do
+# the d lines: side by side, d2 and d1 coupled by 52 fF, which made each edge's delay
+# depend on whether its neighbour switched with it.
+FAST = {"sn", "sp", "srq", "srqb", "bn", "bp", "dn", "dp", "rstg", "d2", "d1", "d0", "d2b", "d1b", "d0b"}
 QUIET = {"ib", "yp", "yn", "refp", "refn", "op", "on", "sa1", "sa2", "sb1", "sb2", "t5", "t6", "t7", "vrefp", "vrefn"}
 
 
@@ -386,7 +389,7 @@ class Block:
             for item, x, slot, origin in placed:
                 if item.kind == "zone":
                     for n, net in enumerate(item.nets):
-                        zoned[net] = self.choose("m5", x + 0.4, x + slot - 0.4, x)
+                        zoned[net] = self.choose("m5", x + 0.4, x + slot - 0.4, x, clear=item.clear)
         for net in self.exits:
             column = zoned.get(net) or self.choose("m5", 0, self.width, centre[net], clear=1)
             self.pins.append((net, column, None, None, "exit", 0, 0, None))
@@ -621,9 +624,10 @@ def periphery():
     upper = [mos(n, DAC) for n in ("xpp2", "xpn2", "xpp1", "xpn1", "xpp0", "xpn0")]
     caps = [capacitor(n) for n in (None, "xcp2", "xcn2", "xcp1", "xcn1", "xcp0", "xcn0", None)]
     shared = ([(SWAP.get(net, net), n) for net, n in ANALOG[0]], ANALOG[1])
-    lower = Block("dac", [[Zone(*PASSING)] + switches + [1.0, ladder()], caps], [upper], shared, PASSING)
+    # the d lines pass the periphery on Metal5 with two free columns between them
+    lower = Block("dac", [[Zone(*PASSING, clear=1)] + switches + [1.0, ladder()], caps], [upper], shared, PASSING)
     drivers = [n for n in QCORE if QCORE[n][1].startswith("sg13")]
-    buffers = Block("clocks", [[Zone(*PASSING).width] + [mos(n, QCORE) for n in drivers if "nmos" in QCORE[n][1]]],
+    buffers = Block("clocks", [[Zone(*PASSING, clear=1).width] + [mos(n, QCORE) for n in drivers if "nmos" in QCORE[n][1]]],
                     [[mos(n, QCORE) for n in drivers if "pmos" in QCORE[n][1]]], CLOCKS, ["vdd"])
     return lower, buffers
 
@@ -765,7 +769,8 @@ RISERS = ("op", "refp", "refn")
 EXITS = ("qb", "vdd")
 PASSING = ("d2", "d1", "d0", "d2b", "d1b", "d0b", "t5", "t6", "t7", "vdd", "vss")
 BAND = [("t5", 1), ("t6", 1), ("t7", 1), (None, 1), ("vdd", 3), (None, 1),
-        ("d2", 1), ("d1", 1), ("d0", 1), ("d2b", 1), ("d1b", 1), ("d0b", 1)]
+        ("d2", 1), (None, 1), ("d1", 1), (None, 1), ("d0", 1), (None, 1), ("d2b", 1), (None, 1), ("d1b", 1), (None, 1),
+        ("d0b", 1)]
 PORTS = ["vdd", "vss", "yp", "yn", "vrefp", "vrefn", "clk", "ib", "d2", "d1", "d0", "d2b", "d1b", "d0b"]
 
 
