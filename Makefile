@@ -32,9 +32,12 @@ bench:
 
 # short block benches at the crossed corners, outside CI
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_mos_low_rc,fast_mos_high_rc
+# Both runs go ahead when one misses a row, and the target fails if either did.
 crossed:
-	signoff sim benches/crossed.toml ota gmc quantizer psr dac1 --corner $(CROSSED) --samples 0
-	signoff sim benches/crossed.toml thresholds --corner $(CROSSED) --samples 2
+	status=0; \
+	signoff sim benches/crossed.toml ota gmc quantizer psr dac1 --corner $(CROSSED) --samples 0 || status=1; \
+	signoff sim benches/crossed.toml thresholds --corner $(CROSSED) --samples 2 || status=1; \
+	exit $$status
 
 signoff:
 	signoff run $(CONFIG)

@@ -811,9 +811,13 @@ and not shown at fast_hot.
 
 The block benches were run once at the crossings that the supply,
 temperature and process ranges allow, with ``make crossed`` (the corners
-are in benches/crossed.toml, outside CI). The threshold figures are two
-mismatch samples at each crossing, and the psr and dac1 figures are nominal.
-Every block works and meets its rows there, so no crossing became a row.
+are in benches/crossed.toml, outside CI) on the committed circuits, with
+the quantizer core extracted and the Gm-C loaded by it. The threshold
+figures are two mismatch samples at each crossing, and the psr and dac1
+figures are nominal. Every block works at every crossing. The decision
+time misses its row with slow MOS, low R and C at 1.08 V and -20 C
+(1.236 ns), as it does at slow_cold, and stays in signoff/pending under the
+same row. Every other row is met, so no crossing became a row.
 
 .. list-table::
    :header-rows: 1
@@ -840,50 +844,52 @@ Every block works and meets its rows there, so no crossing became a row.
      - 47.9
      - 55.5
    * - Gm-C CM phase margin, deg
-     - 54.6
-     - 56.6
-     - 49.1
-     - 57.3
+     - 54.3
+     - 56.0
+     - 48.8
+     - 56.7
    * - Gm at code 100, uS (linearity, %)
-     - 57.4 (4.0)
-     - 53.4 (5.6)
-     - 58.2 (11.4)
-     - 53.0 (2.9)
+     - 61.0 (5.4)
+     - 56.3 (6.7)
+     - 61.5 (14.6)
+     - 56.2 (3.5)
    * - Gm T / C_T at code 100
-     - 0.138
-     - 0.151
-     - 0.165
-     - 0.127
-   * - Decision time, ns
-     - 0.489
-     - 0.523
-     - 0.853
-     - 0.382
-   * - d after the falling clock edge, ps
-     - 94.6
-     - 93.1
-     - 145.4
-     - 69.4
-   * - Threshold error, mV (two samples)
-     - 4.0 to 6.3
-     - 6.3 to 8.2
-     - 4.0 to 6.3
-     - 4.5 to 5.4
+     - 0.140
+     - 0.152
+     - 0.166
+     - 0.129
+   * - Decision time as extracted, ns
+     - 0.642
+     - 0.721
+     - 1.236
+     - 0.507
+   * - d after the falling clock edge as extracted, ps
+     - 153.3
+     - 148.3
+     - 240.8
+     - 108.8
+   * - Threshold error as extracted, mV (two samples)
+     - 9.6 to 12.0
+     - 11.0 to 12.9
+     - 7.3 to 8.2
+     - 12.4 to 12.9
    * - psr, dB
      - 46.63
      - 48.42
      - 47.85
-     - 47.33
+     - 47.32
    * - DAC1 transition error, % (one unit, all units)
      - 0.016, 0.019
      - 0.024, 0.007
      - 0.049, 0.022
-     - 0.070, 0.033
+     - 0.070, 0.032
 
-The Gm-C's linearity at the x1 of fast_hot reads 11.4% with slow devices
-and low R, against 2.9 to 6.4% elsewhere, and Gm T / C_T spans 0.127 to
-0.165 over the crossings. The loop at fast_hot process, R and C with a
-1.08 V supply is the row sndr_lowrc_low_supply.
+The Gm-C's linearity at the x1 of fast_hot reads 14.6% with slow devices
+and low R, against 3.5 to 6.7% elsewhere, since its degeneration resistor
+is 10% smaller than before (11.4% with the earlier one), and Gm T / C_T
+spans 0.129 to 0.166 over the crossings. The loop
+at fast_hot process, R and C with a 1.08 V supply is the row
+sndr_lowrc_low_supply.
 
 5. Loop bench print step
 ========================
