@@ -588,6 +588,7 @@ signoff/iron_delta.toml loop`` with the layout key), the records at phase 0
 read 45.23 dB at tt, 45.95 dB at slow_cold, 42.28 dB at slow_hot,
 43.99 dB at fast_hot and 47.19 dB at fast_hot with 1.08 V; under
 mismatch 47.84 and 50.94 dB at tt and 42.42 and 47.86 dB at slow_cold.
+The CI run of commit 240ff87 (a clean clone) printed the same figures.
 The four records at slow_hot read 42.28, 46.22, 45.77 and 42.34 dB (mean
 44.15 dB, loop delay 0.549 to 0.570 T), against 46.2 dB on the schematic
 core. The loop converts at every corner with the extracted core, so
@@ -944,6 +945,14 @@ rather than a loss from the step. A 50 ps step also moves x1 by up to
 4.3 mV from a 2.5 ps run over the first 100 ns, against 1.1 mV at 10 ps,
 about 1% of x1's peak. KLU gave the same time points and the same code
 record as the default solver, and no gain in time.
+
+With the extracted core a loop run takes 11.3 to 13.8 minutes in CI
+instead of about 5.5, and the thresholds bench about 2.2 minutes a sample.
+The CI run of commit 240ff87 took 36 minutes on 8 cores; its 93 ngspice
+runs of both configurations sum to 254 minutes of wall time, each measured
+while up to eight ran at once. On a machine with 2 cores that would come to
+about 127 minutes if each run took as long alone, over the 120 minutes CI
+has there. This was not run on 2 cores.
 
 Section 3's four records at 10 ps (50.67 and 48.85 dB) were run with the
 comparator as it was before its back end was resized. So were the first

@@ -22,22 +22,21 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 3f096c3 (2026-12-20, 16 minutes on 8 cores, verdict SIGNOFF OPEN for both configurations). The rows of signoff/iron_delta.toml are judged on the schematics, with estimated wire loads between blocks. The drawn quantizer core is judged as extracted in signoff/qcore.toml, and its figures stand beside the schematic ones.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 240ff87 (2026-12-20, 36 minutes on 8 cores, verdict SIGNOFF OPEN for both configurations). The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| decision_time | <= 1.1 ns | 0.800 ns | slow_cold | schematic | met on the schematic |
-| decision_time | <= 1.1 ns | 1.253 ns | slow_cold | extracted (signoff/qcore.toml) | open, met at tt (0.667 ns) and fast_hot (0.509 ns), missed at slow_hot (1.219 ns) and slow_cold |
-| threshold_error | <= 30 mV | 21.8 mV | tt, worst of 30 samples | schematic | met on the schematic |
+| decision_time | <= 1.1 ns | 1.257 ns | slow_cold | extracted | open: met at tt (0.665 ns) and fast_hot (0.511 ns), missed at slow_hot (1.232 ns) and slow_cold |
+| threshold_error | <= 30 mV | 20.4 mV | tt, worst of 30 samples | extracted | met |
 | ota_ugf | >= 250 MHz | 508 MHz | slow_hot | schematic | met |
 | ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
 | ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | schematic | met |
-| gm_cm_pm | >= 45 deg | 52.3 deg | fast_hot | schematic | met |
+| gm_cm_pm | >= 45 deg | 51.5 deg | fast_hot | schematic, loaded by the extracted core | met |
 | psr | >= 40 dB | 46.87 dB | tt, worst of 30 samples | schematic | met |
 | psr_stretch | >= 50 dB | 46.87 dB | tt, worst of 30 samples | schematic | missed (stretch, gates nothing) |
-| sndr_typical | >= 40 dB | 47.1 dB | tt | schematic | met |
-| sndr | >= 40 dB | 47.1 dB | tt | schematic | met |
-| power | <= 10 mW | 4.58 mW | tt | schematic | met |
+| sndr_typical | >= 40 dB | 45.2 dB | tt | extracted core in the loop | met |
+| sndr | >= 40 dB | 42.3 dB | slow_hot | extracted core in the loop | met |
+| power | <= 10 mW | 4.91 mW | tt | extracted core in the loop | met |
 | model_agreement | <= 5 dB | none | | | pending, the model is not built |
 | model_sndr | >= 46 dB | none | | | pending, the model is not built |
 | model_sndr_stretch | >= 50 dB | none | | | not built (stretch) |
@@ -47,30 +46,30 @@ The table below gives every row of the specification with its worst figure and c
 | flow_hold | >= 0 ns | none | | | pending, the flow is not built |
 | flow_violations | 0 | none | | | pending, the flow is not built |
 
-The drawn core passes DRC and LVS in the same run (25,965 um2). The quantizer bench first finds each comparator's trip point and then times decisions 5 mV beyond it. The trip points it printed lie within -2.1 to +7.7 mV of the ladder's taps as extracted, and the retiming latch's output d followed the falling clock edge after 266 ps at the slow corners as extracted, against 143 ps on the schematic. The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
+The decision time was met on the schematic core (0.800 ns at slow_cold, CI run of commit 3f096c3). As extracted it misses at the slow corners after three recorded attempts and stays in signoff/pending (doc/design_notes.rst, section 1.6). The drawn core passes DRC and LVS in the same run (27,823 um2). The quantizer bench first finds each comparator's trip point and then times decisions 5 mV beyond it. The trip points it printed lie within -2.1 to +8.2 mV of the ladder's taps, and the retiming latch's output d followed the falling clock edge after 241 ps at the slow corners, against 143 ps on the schematic core. The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| sndr_lowrc_low_supply | >= 40 dB | 48.2 dB | fast_hot process, R and C, at 1.08 V | met |
-| sndr_mismatch | >= 40 dB | 48.4 dB | tt, worst of 2 samples | met |
-| sndr_mismatch_slow | >= 40 dB | 48.4 dB | slow_cold, worst of 2 samples | met |
+| sndr_lowrc_low_supply | >= 40 dB | 47.2 dB | fast_hot process, R and C, at 1.08 V | met |
+| sndr_mismatch | >= 40 dB | 47.8 dB | tt, worst of 2 samples | met |
+| sndr_mismatch_slow | >= 40 dB | 42.4 dB | slow_cold, worst of 2 samples | met |
 | dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
 | dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
-| psr_corners | >= 40 dB | 43.69 dB | slow_hot, nominal | met |
+| psr_corners | >= 40 dB | 43.70 dB | slow_hot, nominal | met |
 
 The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to the DAC switching, in periods).
 
 | Corner | SNDR | x1 peak | y peak | Loop delay | Power | Wall time |
 |---|---|---|---|---|---|---|
-| tt | 47.1 dB | 0.423 V | 0.450 V | 0.520 T | 4.58 mW | 5.5 min |
-| slow_cold | 47.7 dB | 0.328 V | 0.376 V | 0.530 T | 3.46 mW | 5.4 min |
-| slow_hot | 48.6 dB | 0.346 V | 0.376 V | 0.528 T | 3.63 mW | 5.5 min |
-| fast_hot | 52.7 dB | 0.546 V | 0.462 V | 0.518 T | 5.83 mW | 5.6 min |
-| fast_hot at 1.08 V | 48.2 dB | 0.490 V | 0.489 V | 0.524 T | 4.17 mW | 5.4 min |
+| tt | 45.2 dB | 0.469 V | 0.400 V | 0.538 T | 4.91 mW | 11.7 min |
+| slow_cold | 45.9 dB | 0.339 V | 0.346 V | 0.570 T | 3.72 mW | 12.1 min |
+| slow_hot | 42.3 dB | 0.317 V | 0.331 V | 0.559 T | 3.87 mW | 12.1 min |
+| fast_hot | 44.0 dB | 0.630 V | 0.488 V | 0.525 T | 6.19 mW | 13.8 min |
+| fast_hot at 1.08 V | 47.2 dB | 0.486 V | 0.379 V | 0.538 T | 4.41 mW | 11.3 min |
 
-The wall time is that of each single-threaded ngspice run while up to eight ran at once. The loop bench keeps a 10 ps print step and lets ngspice's internal step grow to 50 ps (doc/design_notes.rst, section 5). A single record scatters by 2 to 3 dB with the tone's phase, so the design notes (sections 3 and 5) give four-record means at tt and slow_cold, and the ideal loop's figure at each corner. With the extracted core in place of the schematic one, scratch runs of the loop read 47.2 dB at tt, 46.5 dB at slow_cold and 45.0 dB at fast_hot with 1.08 V, but 39.5 dB at slow_hot (41.2 dB as the mean of four records that differ in the tone's phase), so the modulator's rows stay on the schematic core (design notes, section 1.7).
+The wall time is that of each single-threaded ngspice run while up to eight ran at once. The loop bench keeps a 10 ps print step and lets ngspice's internal step grow to 50 ps (doc/design_notes.rst, section 5). A single record scatters by 2 to 3 dB with the tone's phase. Four records at slow_hot that differ in the tone's phase read 42.28, 46.22, 45.77 and 42.34 dB with the extracted core (mean 44.15 dB) and 46.2 dB as the mean on the schematic core, so the goal of a four-record mean of 46 dB is missed there with the extracted core (design notes, sections 1.7 and 3).
 
-![Output spectrum at tt, CI run of commit 3f096c3](doc/loop_spectrum_tt.png)
+![Output spectrum at tt, CI run of commit 240ff87](doc/loop_spectrum_tt.png)
 
 ## 2 Blocks
 
@@ -91,12 +90,11 @@ The blocks and their files are listed below.
 | ip/modulator.spice | the whole modulator |
 | layout/qcore.py | the drawn quantizer core (three comparators, ladder, DAC2, clock buffers) from the PDK's PCells |
 
-The quantizer core is drawn. It passes DRC and LVS in signoff/qcore.toml,
-where its decision time is judged as extracted: met at tt and fast_hot, not
-yet at the slow corners. With the extracted core the loop converts at four
-of its five settings but read 39.49 dB at slow_hot, so the modulator's
-benches still simulate the schematic core (doc/design_notes.rst, sections
-1.6 and 1.7). Wire loads between the blocks are estimates in
+The quantizer core is drawn. It passes DRC and LVS, and the modulator's
+quantizer, thresholds, gmc and loop benches simulate it as extracted
+(qcore's layout key in signoff/iron_delta.toml). Its decision time is met
+at tt and fast_hot, not yet at the slow corners (doc/design_notes.rst,
+sections 1.6 and 1.7). Wire loads between the blocks are estimates in
 ip/modulator.spice.
 
 ![The drawn quantizer core](doc/qcore_layout.png)
@@ -115,7 +113,7 @@ A fresh machine needs the tools listed below, which the CI script checks.
 Two commands set the project up and exercise it:
 
     make test   # installs the Python packages and runs the measurement tests
-    make sim    # runs the typical-corner loop (about 10 minutes) and writes doc/loop_spectrum_tt.png
+    make sim    # runs the typical-corner loop (about 12 minutes) and writes doc/loop_spectrum_tt.png
     make layout # draws build/layout/qcore.gds and writes doc/qcore_layout.png
     make qcore  # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
 
