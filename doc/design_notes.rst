@@ -456,7 +456,7 @@ missing and late decisions came from the bench, whose 100 Ohm source left
 14 mV of DAC2's step on y at the next edge when a slow decision delayed
 d. Through 10 Ohm every decision was right (section 1.5).
 
-Where the wiring costs the time was read from the committed core at
+Where the wiring costs the time was read from the core of commit 2491d8c at
 slow_cold, for the rising decision of the middle comparator, in a scratch
 copy of the quantizer bench that writes the waveforms. The times from the
 clock edge are the following (picoseconds, schematic against extracted).
@@ -552,21 +552,25 @@ those decks with scratch edits of their netlists (not kept), all with the
        loss came with the drawn core. Its in-band bins lay flat at -46 to
        -54 dBFS, bins 1 and 2 included, against -60 to -66 dBFS on the
        schematic: an error that the NTF does not shape.
-     - Adjacent d lines were coupled by up to 52 fF (d2 to d1, of about
-       100 fF on each line), where they ran side by side in the top band
+     - In the extracted netlist of the earlier layout, adjacent d lines
+       were coupled by up to 52 fF (d2 to d1, of about 100 fF on each
+       line), where they ran side by side in the top band
        and up the periphery. An edge then came earlier or later by whether
        its neighbour switched with it, so DAC1's timing depended on the
        code. Single records at slow_hot and phase 0 with scratch edits of
        the extracted netlist: every capacitor removed 48.48 dB, every
-       coupling capacitor replaced by its two ground halves 44.77 dB,
+       coupling capacitor replaced by the same capacitance from each of
+       its two nets to ground 44.77 dB,
        the d lines' capacitors removed 45.13 dB, sn's and sp's removed
        42.66 dB.
      - The d lines keep an empty track on each side in the band and in
-       the periphery's channel, and pass the periphery on Metal5 two
-       columns apart. The largest coupling between two d lines is now
-       16.9 fF (d1 to d2) and each line carries 42 to 68 fF. d changes
-       241 ps after the falling clock edge at the slow corners (266 ps
-       before).
+       the periphery's channel, and pass the periphery on Metal5 with two
+       free columns between them. In the netlist of ``signoff run
+       signoff/qcore.toml --only drc,lvs,pex`` on the committed layout, the
+       largest coupling between two d lines is 16.9 fF (d1 to d2) and each
+       line carries 42 to 68 fF. d changes 241 ps after the falling clock
+       edge at the slow corners in the quantizer bench (CI run of commit
+       240ff87), against 266 ps before.
    * - The summing node held more capacitance than the plan: the extracted
        core loads yp with 472 fF, against 376 fF for the schematic core
        (a scratch AC run at tt, DAC2 included), because yp and yn run
@@ -603,9 +607,12 @@ the circuit, as they do with the tone's phase, so the scratch figures of
 one record above show where a loss is large, not its size. Two more
 scratch edits of the redrawn core's netlist at phase 0 read 40.53 dB
 with the d lines' capacitors removed and 46.05 dB with only the couplings
-between d lines replaced by ground halves, against 41.72 dB as extracted,
-and a Gm 11% higher than the committed one read 43.50, 42.32, 43.37 and
-41.33 dB (mean 42.6 dB) on the earlier layout.
+between d lines replaced by the same capacitance from each line to ground,
+against 41.72 dB as extracted. On the earlier layout, with the Gm-C's
+degeneration at rppd 9.5 um (Gm 62.3 uS at tt, 11% above the earlier
+56 uS and 5% above the committed one), the four records read 43.50,
+42.32, 43.37 and 41.33 dB (mean 42.6 dB), and at 10.5 um 43.24, 41.81,
+39.74 and 41.59 dB (mean 41.6 dB).
 
 2. Budgets not met
 ==================
@@ -818,7 +825,11 @@ figures are two mismatch samples at each crossing, and the psr and dac1
 figures are nominal. Every block works at every crossing. The decision
 time misses its row with slow MOS, low R and C at 1.08 V and -20 C
 (1.236 ns), as it does at slow_cold, and stays in signoff/pending under the
-same row. Every other row is met, so no crossing became a row.
+same row. Every other row is met, so no crossing became a row. The first
+rerun stopped after the first bench, because make ends a recipe at its
+first failing command and that miss failed the run, so the thresholds
+bench did not run. The target now runs both benches and fails at the end
+if either missed a row.
 
 .. list-table::
    :header-rows: 1
