@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 QCORE_GDS      := build/layout/qcore.gds
 QCORE_PNG      := doc/qcore_layout.png
 
-.PHONY: all setup test sim bench crossed signoff plots clean layout qcore
+.PHONY: all setup test sim bench crossed signoff plots clean layout qcore model records overload datasheet flow
 
 all: test
 
@@ -22,12 +22,12 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner loop and its spectrum plot
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 	$(PYTHON) doc/plot_spectrum.py $(SIMDIR).loop/spec/loop/$(CORNER)/loop_wave.txt doc/loop_spectrum_$(CORNER).png
 
 # one bench at one corner: make bench BENCH=ota CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # short block benches at the crossed corners, outside CI
@@ -41,6 +41,28 @@ crossed:
 
 signoff:
 	signoff run $(CONFIG)
+
+# model bench at every corner, then the long model records
+MODEL_RUNS := build/signoff/iron_delta.sim.model/spec/model
+model: layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot --samples 0
+
+records: model
+	mkdir -p build/records
+	$(PYTHON) -m model.sweeps $(MODEL_RUNS) build/records
+	$(PYTHON) doc/plot_records.py build/records/records.json $(MODEL_RUNS)/tt/model.json doc
+
+# 1.2 FS overload for 1000 periods on transistors at tt, about an hour
+overload: layout
+	signoff sim benches/records.toml overload --corner tt
+
+# decimator through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
+
+# results tables from a whole run of both configurations: make datasheet RUN="CI run of abc1234"
+datasheet:
+	$(PYTHON) doc/datasheet.py "$(RUN)" build/signoff build/records/records.json doc/datasheet_tables.rst
 
 # drawn quantizer core: GDS for sign-off and the datasheet's PNG
 layout:

@@ -21,9 +21,7 @@ class MeasurementError(Exception):
 
 
 def dft_bins(values, bins):
-    values = np.asarray(values, dtype=float)
-    n = np.arange(len(values))
-    return np.array([np.sum(values * np.exp(-2j * math.pi * k * n / len(values))) for k in bins])
+    return np.fft.fft(np.asarray(values, dtype=float))[list(bins)]
 
 
 def integrator_slope(increments, inputs, outputs):

@@ -137,16 +137,8 @@ def test_whole_record_with_offset_reads_the_same(tmp_path):
     assert abs(shifted["sndr_db"] - clean["sndr_db"]) < 6
 
 
-def test_post_script_prints_figures(tmp_path):
-    write_wave(tmp_path / "loop_wave.txt")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")], capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
-    assert result.returncode == 0, result.stderr
-    assert "sndr_db = " in result.stdout
-
-
-def test_post_script_fails_without_record(tmp_path):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")], capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+def test_loop_bench_fails_outside_signoff(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_run.py")], capture_output=True, text=True,
+                            env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")})
     assert result.returncode != 0
-    assert "no waveform file" in result.stderr
+    assert "SIGNOFF_DIR" in result.stderr

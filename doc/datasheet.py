@@ -1,0 +1,161 @@
+# ==========================================================
+# datasheet.py  results tables of the datasheet from a run
+# ==========================================================
+"""Writes doc/datasheet_tables.rst from what a sign-off run leaves.
+
+Usage: datasheet.py RUN_NAME SIGNOFF_BUILD RECORDS_JSON OUT_RST
+
+SIGNOFF_BUILD is the build/signoff folder of a whole `signoff run` of
+both configurations (iron_delta/spec/values.csv, qcore/spec/values.csv,
+and the model bench's model.json at each corner). RECORDS_JSON is the
+output of `make records`. RUN_NAME names the run in every table.
+"""
+
+import csv
+import glob
+import json
+import os
+import sys
+import tomllib
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+
+
+class DatasheetError(Exception):
+    """A run that lacks what a table needs."""
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    rows = {}
+    with open(os.path.join(ROOT, config), "rb") as stream:
+        table = tomllib.load(stream)
+    if "include" in table:
+        rows |= rows_of(table["include"])
+    for row in table.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def values_of(path):
+    """{row: [(where, value, netlist)]} from a values.csv."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no {path}")
+    found = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{path}: unreadable line {record}") from None
+            found.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    if not found:
+        raise DatasheetError(f"{path} holds no values")
+    return found
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']}")
+    if "max" in row:
+        parts.append(f"<= {row['max']}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def source(netlists, row):
+    if row["figure"].startswith("model."):
+        return "model"
+    kinds = sorted(set(netlists))
+    return ", ".join(kinds)
+
+
+def table(title, header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    text = [title, "", rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(text + [rule, ""])
+
+
+def results(run, build):
+    lines = []
+    for config in ("iron_delta", "qcore"):
+        rows = rows_of(f"signoff/{config}.toml")
+        values = values_of(os.path.join(build, config, "spec", "values.csv"))
+        for name, row in rows.items():
+            found = values.get(name)
+            if not found:
+                lines.append((config, name, limit_text(row), "", "", "", "not measured", ""))
+                continue
+            numbers = [value for _, value, _ in found]
+            typical = [value for where, value, _ in found if where.split()[0] == "tt"]
+            judged = [value for value in numbers]
+            worst = min(judged) if "min" in row else max(judged)
+            met = ("min" not in row or worst >= row["min"]) and ("max" not in row or worst <= row["max"])
+            state = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+            lines.append((config, name, limit_text(row), f"{min(numbers):.4g}", f"{typical[0]:.4g}" if typical else "",
+                          f"{max(numbers):.4g}", state, source([n for _, _, n in found], row)))
+    return table(f"The rows below come from the {run}. Minimum and maximum are taken over every corner and sample a row "
+                 "is judged at, and typical is the tt figure (the first sample where a row has several).",
+                 ("Configuration", "Row", "Limit", "Minimum", "Typical", "Maximum", "Status", "Netlist"), lines)
+
+
+def models(run, build):
+    paths = sorted(glob.glob(os.path.join(build, "iron_delta", "spec", "model", "*", "model.json")))
+    stored = {}
+    for path in paths:
+        corner = os.path.basename(os.path.dirname(path))
+        with open(path) as stream:
+            stored[corner] = json.load(stream)
+    if not stored:
+        raise DatasheetError(f"no model.json under {build}/iron_delta/spec/model")
+    lines = []
+    for corner in [name for name in CORNERS if name in stored]:
+        parameters, figures = stored[corner]["parameters"], stored[corner]["figures"]
+        lines.append((corner, f"{2 * parameters['r_in'] * sum(parameters['dac1_units']):.3f}",
+                      f"{parameters['gm'] * 1e6:.1f}", f"{parameters['c_t'] * 1e12:.3f}",
+                      f"{parameters['ota_fu'] / 1e6:.0f}", f"{parameters['gm_delay'] * 1e9:.3f}",
+                      f"{parameters['loop_delay'] / parameters['period']:.3f}",
+                      f"{stored[corner]['nominal_sndr_db']:.1f}", f"{stored[corner]['sndr_db']:.1f}",
+                      f"{stored[corner]['ideal_sndr_db']:.1f}"))
+    return table(f"The model's block figures and records at each corner, from the model bench of the {run}. The full scale "
+                 "is the differential peak-to-peak input whose current equals DAC1's full scale through R_in.",
+                 ("Corner", "Full scale (Vpp)", "Gm (uS)", "C_T (pF)", "OTA f_u (MHz)", "Gm-C delay (ns)",
+                  "Loop delay (T)", "SNDR, no mismatch (dB)", "SNDR, worst of 8 draws (dB)", "Ideal SNDR (dB)"), lines)
+
+
+def records(run, path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no {path}; run make records")
+    with open(path) as stream:
+        stored = json.load(stream)
+    sweep = stored["sweep"]
+    corners = [name for name in sweep if name != "levels_dbfs"]
+    lines = [(f"{level:.0f}", *(f"{sweep[corner][k]:.1f}" for corner in corners)) for k, level in enumerate(sweep["levels_dbfs"])]
+    text = table(f"Model SNDR against input level at tt and at the worst corner ({stored['worst_corner']}), "
+                 f"65,536-point records, from {run}.", ("Level (dBFS)", *(f"SNDR {corner} (dB)" for corner in corners)), lines)
+    lines = [(row["loop"], row["order"], row["levels"], f"{row['sqnr_db']:.1f}") for row in stored["departures"]]
+    text += "\n" + table(f"Ideal loops at OSR 16 and -6 dBFS, 65,536 points with a Hann window, from {run}.",
+                         ("Loop", "Order", "Levels", "SQNR (dB)"), lines)
+    return text
+
+
+def main(run, build, records_path, out):
+    try:
+        text = "\n".join([results(run, build), models(run, build), records(run, records_path)])
+    except (DatasheetError, KeyError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    with open(out, "w") as stream:
+        stream.write(".. Generated by doc/datasheet.py from a sign-off run; edit the script, not this file.\n\n" + text)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))

@@ -1,0 +1,116 @@
+# ==========================================================
+# test_model.py  loop model, its records and draws
+# ==========================================================
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from irondelta.spectrum import MeasurementError
+from model.loop import PERIOD, Parameters, Record, Tone, mismatch, simulate, simulate_euler
+from model.records import mean, record_sndr, worst
+
+IMPAIRED = Parameters(ota_a0=300.0, ota_fu=1.2e9, c_vg=0.1e-12, gm_delay=0.3e-9, g_out=2e-6,
+                      loop_delay=0.5 * PERIOD, dac1_transition=0.002)
+
+
+def synthetic(length, tone_bin, amplitude, spur_bin, spur):
+    """A record whose in-band content is a tone and one spur, with x1 integrating input less output."""
+    n = np.arange(length)
+    inputs = amplitude * np.sin(2 * math.pi * tone_bin * n / length)
+    levels = inputs + spur * np.sin(2 * math.pi * spur_bin * n / length)
+    x1 = np.concatenate([[0.1], 0.1 + 0.685 * np.cumsum(inputs - levels)])
+    counts = np.zeros(length, dtype=int)
+    return Record(counts, levels, np.zeros(length), x1, inputs, np.zeros((length, 2)), ("x1", "z"))
+
+
+# exact stepping
+def test_exact_run_matches_fine_euler():
+    tone = Tone(0.25, 3.75e6)
+    exact = simulate(IMPAIRED, tone, 24)
+    euler = simulate_euler(IMPAIRED, tone, 24, 4000, exact.counts)
+    scale = np.max(np.abs(exact.states), axis=0)
+    assert np.max(np.abs(euler - exact.states) / scale) < 2e-3
+
+
+def test_euler_check_sees_a_halved_dac2():
+    tone = Tone(0.25, 3.75e6)
+    exact = simulate(IMPAIRED, tone, 24)
+    halved = Parameters(**{**IMPAIRED.__dict__, "dac2_step": IMPAIRED.dac2_step / 2})
+    euler = simulate_euler(halved, tone, 24, 4000, exact.counts)
+    scale = np.max(np.abs(exact.states), axis=0)
+    assert np.max(np.abs(euler - exact.states) / scale) > 0.05
+
+
+def test_ideal_loop_reads_its_planning_figure():
+    tone = Tone(0.25, 769 / (65536 * PERIOD))
+    record = simulate(Parameters(), tone, 65536 + 256)
+    assert record_sndr(record, 256, 65536, 769, 2048) == pytest.approx(52.5, abs=1.0)
+
+
+def test_open_loop_input_moves_x1_by_one_unit_a_period():
+    record = simulate(Parameters(), lambda t: 0.5 + 0 * t, 4, forced=[3, 3, 3, 3])
+    step = np.diff(record.x1_switch)
+    assert step == pytest.approx([0.0] * 4, abs=1e-9)
+    record = simulate(Parameters(), lambda t: 0 * t, 4, forced=[3, 3, 3, 3])
+    assert np.diff(record.x1_switch)[1:] == pytest.approx([-0.6853] * 3, rel=1e-3)
+
+
+def test_rejects_a_delay_beyond_a_period():
+    with pytest.raises(ValueError):
+        Parameters(loop_delay=1.2 * PERIOD)
+
+
+# SNDR of a record
+def test_spur_at_half_the_tone_reads_6_db():
+    assert record_sndr(synthetic(4096, 17, 0.5, 40, 0.25), 0, 4096, 17, 128) == pytest.approx(6.0206, abs=0.01)
+
+
+def test_spur_outside_band_is_not_counted():
+    record = synthetic(4096, 17, 0.5, 40, 0.25)
+    record.levels = record.levels + 0.01 * np.sin(2 * math.pi * 300 * np.arange(4096) / 4096)
+    record.x1_switch = np.concatenate([[0.1], 0.1 + 0.685 * np.cumsum(record.inputs - record.levels)])
+    assert record_sndr(record, 0, 4096, 17, 128) == pytest.approx(6.0206, abs=0.01)
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasurementError):
+        record_sndr(synthetic(256, 3, 0.5, 5, 0.1), 32, 256, 3, 8)
+
+
+def test_garbled_record_fails():
+    record = synthetic(256, 3, 0.5, 5, 0.1)
+    record.levels[10] = np.nan
+    with pytest.raises(MeasurementError):
+        record_sndr(record, 0, 256, 3, 8)
+
+
+# draws
+def test_worst_is_the_lowest_in_either_order():
+    assert worst([48.0, 44.5, 51.0]) == (44.5, 1)
+    assert worst([51.0, 44.5, 48.0]) == (44.5, 1)
+    assert worst([44.5, 51.0]) == (44.5, 0)
+    assert worst([51.0, 44.5]) == (44.5, 1)
+
+
+def test_worst_and_mean_fail_on_missing_values():
+    for function in (worst, mean):
+        with pytest.raises(MeasurementError):
+            function([])
+        with pytest.raises(MeasurementError):
+            function([45.0, float("nan")])
+
+
+def test_mean_is_the_mean():
+    assert mean([40.0, 50.0]) == pytest.approx(45.0)
+
+
+def test_draws_are_fixed_and_differ():
+    first, again, other = mismatch(Parameters(), 1), mismatch(Parameters(), 1), mismatch(Parameters(), 2)
+    assert first == again
+    assert first.thresholds != other.thresholds
+    assert max(abs(a - b) for a, b in zip(first.thresholds, Parameters().thresholds)) < 0.06
