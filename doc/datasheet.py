@@ -16,9 +16,13 @@ import glob
 import json
 import os
 import sys
+import math
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+
+from model.spice import SpiceError, figures  # noqa: E402
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
@@ -142,9 +146,76 @@ def records(run, path):
     return text
 
 
+def logged(build, bench, corner, names):
+    """Figures a bench printed at a corner of the iron_delta run, from its log."""
+    folder = os.path.join(build, "iron_delta", "spec", bench, corner)
+    for log in ("run.log", "command.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            with open(path) as stream:
+                try:
+                    return figures(stream.read(), names, f"{bench} at {corner}")
+                except SpiceError as error:
+                    raise DatasheetError(str(error)) from None
+    raise DatasheetError(f"no log of bench {bench} in {folder}")
+
+
+def per_corner(run, build):
+    """Trim, stability and power tables, one line a corner."""
+    trim, stability, power = [], [], []
+    csv_values = values_of(os.path.join(build, "iron_delta", "spec", "values.csv"))
+    for corner in CORNERS:
+        gm = logged(build, "gmc", corner, ["gm_min_us", "gm_us", "gm_max_us", "gm_t_ct_000", "gm_t_ct_100", "gm_t_ct_111"])
+        trim.append((corner, f"{gm['gm_min_us']:.1f}", f"{gm['gm_us']:.1f}", f"{gm['gm_max_us']:.1f}",
+                     f"{gm['gm_t_ct_000']:.3f}", f"{gm['gm_t_ct_100']:.3f}", f"{gm['gm_t_ct_111']:.3f}"))
+        margins = []
+        for row in ("ota_ugf", "ota_pm", "ota_cm_pm", "gm_cm_pm"):
+            found = [value for where, value, _ in csv_values.get(row, []) if where == corner]
+            if not found:
+                raise DatasheetError(f"no {row} at {corner} in the run")
+            margins.append(f"{found[0]:.1f}")
+        stability.append((corner, *margins))
+    for corner in ("tt",):
+        ota = logged(build, "ota", corner, ["idd_ma"])
+        gmc = logged(build, "gmc", corner, ["idd_ma"])
+        core = logged(build, "quantizer", corner, ["idd_ma"])
+        loop = logged(build, "loop", corner, ["power_mw", "vdd_power_mw"])
+        vdd = 1.2
+        blocks = {"OTA": ota["idd_ma"] * vdd, "Gm-C": gmc["idd_ma"] * vdd, "quantizer core": core["idd_ma"] * vdd}
+        for name, value in blocks.items():
+            power.append((name, f"{value:.2f}", "block bench, static"))
+        power.append(("DAC1, bias and the rest of VDD", f"{loop['vdd_power_mw'] - sum(blocks.values()):.2f}", "loop bench less the above"))
+        power.append(("references and IBIAS", f"{loop['power_mw'] - loop['vdd_power_mw']:.2f}", "loop bench"))
+        power.append(("total", f"{loop['power_mw']:.2f}", "loop bench"))
+    text = table(f"Gm of the Gm-C at trim codes 000, 100 and 111, and Gm T / C_T (k2 at the mid code), from the gmc bench of the {run}.",
+                 ("Corner", "Gm 000 (uS)", "Gm 100 (uS)", "Gm 111 (uS)", "k2 000", "k2 100", "k2 111"), trim)
+    text += "\n" + table(f"Unity-gain frequency and phase margins of every feedback loop at each corner, from the {run}.",
+                          ("Corner", "OTA loop UGF (MHz)", "OTA PM (deg)", "OTA CM PM (deg)", "Gm-C CM PM (deg)"), stability)
+    text += "\n" + table(f"Power at tt and 1.2 V by block, from the {run}.", ("Block", "Power (mW)", "Source"), power)
+    return text
+
+
+def noise(run, build):
+    lines = []
+    for path in sorted(glob.glob(os.path.join(build, "iron_delta", "spec", "model", "*", "model.json"))):
+        corner = os.path.basename(os.path.dirname(path))
+        with open(path) as stream:
+            stored = json.load(stream)["figures"]
+        density = stored["noise_in_psd"]
+        signal = 0.25 ** 2 / 2
+        lines.append((corner, f"{density ** 0.5 * 1e9:.1f}", f"{(density * 10e6) ** 0.5 * 1e6:.0f}",
+                      f"{10 * math.log10(signal / (density * 10e6)):.1f}", f"{stored['noise_q_rms'] * 1e3:.2f}"))
+    return table(f"Thermal noise, an estimate from .noise runs of the first integrator with DAC1 and of a comparator's "
+                 f"preamplifier in its tracking phase (the model bench of the {run}). The SNR is that of a -6 dBFS tone "
+                 "against the integrator's noise in 10 MHz alone.",
+                 ("Corner", "Input density (nV/rtHz, differential)", "Input rms in 10 MHz (uV)", "SNR from it (dB)",
+                  "Preamplifier noise at y (mV rms)"), lines)
+
+
 def main(run, build, records_path, out):
     try:
-        text = "\n".join([results(run, build), models(run, build), records(run, records_path)])
+        text = "\n".join([results(run, build), models(run, build), per_corner(run, build), noise(run, build),
+                          records(run, records_path)])
     except (DatasheetError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

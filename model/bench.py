@@ -14,14 +14,13 @@ import json
 import math
 import os
 import sys
-import time
 
 import numpy as np
 
 from irondelta import record as loop_record
 from irondelta.spectrum import MeasurementError
 from model import blocks
-from model.spice import environment
+from model.spice import SpiceError, environment
 from model.loop import RECORD, RECORD_BAND, RECORD_TONE, Parameters, System, Tone, mismatch, record_tone, simulate
 from model.records import record_sndr, worst
 
@@ -51,7 +50,6 @@ def short_records(parameters, count=32):
 
 
 def main():
-    start = time.process_time()
     try:
         folder = environment("SIGNOFF_DIR")
         figures = blocks.measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
@@ -60,7 +58,7 @@ def main():
         sndr, place = worst(draws)
         ideal = long_sndr(base.ideal(), 1)
         nominal = long_sndr(base, 1)
-    except (MeasurementError, ValueError, blocks.BlockError) as error:
+    except (MeasurementError, ValueError, blocks.BlockError, SpiceError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
@@ -72,7 +70,8 @@ def main():
         print(f"draw{seed}_sndr_db = {value:.3f}")
     for name, value in base.coefficients().items():
         print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {time.process_time() - start:.1f}")
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
     with open(os.path.join(folder, "model.json"), "w") as stream:
         json.dump({"parameters": dataclasses.asdict(base), "figures": figures, "draws": draws,
                    "sndr_db": sndr, "ideal_sndr_db": ideal, "nominal_sndr_db": nominal}, stream, indent=1)
