@@ -614,6 +614,135 @@ degeneration at rppd 9.5 um (Gm 62.3 uS at tt, 11% above the earlier
 42.32, 43.37 and 41.33 dB (mean 42.6 dB), and at 10.5 um 43.24, 41.81,
 39.74 and 41.59 dB (mean 41.6 dB).
 
+1.8 Loop model, decimator and flow
+----------------------------------
+
+The failures met while the model, its block runs, the decimator and its
+flow were built are listed below. The figures were printed by the named
+bench through ``signoff sim`` at the named corner, or by a scratch copy of
+a deck where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop bench's post script could not simulate the blocks at its
+       corner.
+     - A deck bench leaves no header file for its post script, so a second
+       simulation there has no models.
+     - The loop bench is a command (benches/loop_run.py) that runs
+       benches/loop.sp and the block decks under $SIGNOFF_HEADER and
+       $SIGNOFF_NETLIST and checks every log itself.
+   * - In the int1 block deck x1 and y railed (y at 1.05 and 0.10 V).
+     - int1 has no DC feedback and the Gm-C a gain of about 30.
+     - 1 kOhm and 1 kH servos across C1 and 1 kH between yp and yn, open at
+       every frequency the deck reads.
+   * - The first .noise run read 5.5e-15 V^2/Hz at the input.
+     - The input source had no AC magnitude, and ngspice said nothing.
+     - acmag 1 on the source (1.91e-15 V^2/Hz at tt). The deck also checks
+       that a lone rppd shows 4kTR (it read 1.00007 of it).
+   * - DAC2's step read 7 aF of charge in the gmc block deck.
+     - With the clock held low the SR latches stayed metastable, with d and
+       db both high.
+     - Sources on srq and srqb at the state each latch holds by itself.
+       They carry 2.4 nA, and the deck checks that and that d sits at the
+       rails.
+   * - The block decks at slow_cold took up to 145 s for one operating
+       point, and three of 22 fell back to source stepping.
+     - The extracted core's floating nets (and, in the gmc deck, KLU).
+     - A short op deck writes nodesets for the comparators' nodes, and the
+       gmc deck uses the sparse solver. Nodesets on every inner node ran
+       ngspice out of memory on the schematic core (traced to one ladder
+       node), so they cover the comparators only.
+   * - The quantizer block deck failed at slow_cold and slow_hot with
+       "timing run codes wrong or unread".
+     - The check took a low d of -35 to -57 uV for an unread value, against
+       the preset of -1.
+     - The unread test is ``< -0.5``.
+   * - The quantizer block deck's timing run read the decision time 19 ps
+       short with a 50 ps step ceiling.
+     - Too coarse a step during regeneration.
+     - 20 ps in the timing run, within 3 ps of reltol 1e-4. The threshold
+       search keeps 50 ps and reltol 1e-3 (0.06 mV from 20 ps and 1e-4).
+   * - The first bitstream for the decimator bench was a 1.06 FS tone.
+     - The tone helper took dBFS while its callers passed a fraction of
+       full scale.
+     - record_tone takes a fraction of full scale everywhere.
+   * - The decimator's reset test counted 8214 unknown samples although
+       every word matched.
+     - In Icarus, ``$isunknown`` used as an ``if`` condition was true for
+       known bits.
+     - The check is ``(^{word, valid}) === 1'bx``, and a test with an
+       unreset word register shows that it still counts.
+   * - The first word after reset would have held no sample (y[-1] = 0).
+     - The output register loaded on the first phase after reset.
+     - A primed flop skips that one load, so word m ends on x[4m+3].
+   * - The flow added a hold buffer on rst_n, and detailed routing took up
+       to 191 s.
+     - A removal check from rst_n, which feeds only the two-flop
+       synchroniser. Routing at 40% utilisation with speed mapping, where
+       one Metal3 spacing marker took 12 iterations.
+     - A hold false path from rst_n. ABC area mapping, 50% utilisation and
+       a placement density of 0.65 (routing in 69 to 81 s).
+
+The model's block runs show the Gm-C at 63.3 uS at tt against the 59 uS
+of its design, and a run with an ideal 10 uA in place of the bias block's
+ib_gm read 59.98 uS (scratch copy of benches/model/gmc.sp). The bias block
+therefore feeds the Gm-C more than 10 uA, and k2 is about 6% high at tt.
+DAC1's units read 33.88 uA against 33.3 uA for the same reason. Neither is
+a row, and both are left for the Gm-C's trim work.
+
+The model is compared with the transistor loop by model_agreement. The
+mean of 32 model records from the model bench's block runs (``make
+records``) reads 49.9 dB at tt, 47.8 dB at slow_cold, 46.8 dB at slow_hot
+and 50.9 dB at fast_hot. Against the transistor records of the CI run of
+commit 240ff87 (45.2, 45.9, 42.3 and 44.0 dB) the gap is 4.7, 1.9, 4.5
+and 6.9 dB, so the row is missed at fast_hot. Single transistor records
+scatter by 3 to 6 dB with the tone's phase (sections 1.7 and 3). Three
+attempts on the model's fidelity were made with scratch copies of
+model/loop.py, at each corner, on the same block figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - tt
+     - slow_hot
+     - fast_hot
+     - Gap at fast_hot
+   * - As built: the Gm-C's excess delay as one lag
+     - 49.88 dB
+     - 46.75 dB
+     - 50.93 dB
+     - 6.93 dB
+   * - 1. The excess delay as three lags of a third each, nearer a pure
+       delay
+     - 49.55 dB
+     - 46.75 dB
+     - 51.52 dB
+     - 7.52 dB
+   * - 2. A 0.15 ns lag on y ahead of the sampler for the preamplifier,
+       with one lag for the Gm-C
+     - 49.36 dB
+     - 46.70 dB
+     - 50.53 dB
+     - 6.53 dB
+   * - 3. The same preamplifier lag with three Gm-C lags, and a 0.25 ns
+       lag
+     - 50.09 and 50.19 dB
+     - 46.31 and 46.28 dB
+     - 49.78 and 50.88 dB
+     - 5.78 and 6.88 dB
+
+None of them closes the gap at fast_hot, and none was kept. What the
+transistor loop loses at fast_hot and 1.32 V is not located: at fast_hot
+with 1.08 V it read 47.2 dB in the same CI run. The row stays in
+signoff/pending with the figures of the latest CI run (README).
+
 2. Budgets not met
 ==================
 

@@ -58,7 +58,10 @@ covers it in this project.
      - None in the circuit, since a DAC1 current from a reference voltage
        over rppd doubles the spread of c1. The full scale is stated at each
        corner and every SNDR row uses 0.5 Vpp.
-     - not built yet (model overload run, datasheet full-scale table)
+     - model bench (full scale at each corner, in the datasheet's model
+       table), ``make records`` (SNDR against level at tt and slow_hot,
+       overload by the model) and ``make overload`` (the same burst on
+       transistors at tt), recorded in the datasheet
    * - 6
      - A 256-sample rectangular-window SNDR was bimodal because the record
        holds a term equal in every bin, so a perfect loop read 31 dB in
@@ -79,7 +82,10 @@ covers it in this project.
      - serious
      - clk160 from the testbench, aligned with clk. d is captured on both
        edges.
-     - not built yet (decimator bench and flow)
+     - decimator bench (the model's bitstream through both phases, every
+       word compared, and the planted phase swap that it must catch) and
+       the flow bench (slack of the half-cycle capture paths at the slow
+       and fast corners)
    * - 9
      - The loop delay exceeds T/2 by the latch, driver and switch delay, so
        k0 = 0.875 clipped y and x1 at fast_hot.
@@ -94,7 +100,8 @@ covers it in this project.
      - DAC1 on the fixed reference current, the OTA designed for 500 MHz at
        the slow corners, offset sigma 8 mV. The 50 dB stretch row is out of
        reach at the slow corners for this NTF.
-     - ota bench at every corner; model row not built yet
+     - ota bench at every corner, model bench at every corner (row
+       model_sndr, worst of 8 draws), loop bench (row model_agreement)
    * - 11
      - A threshold search by slow ramp took 7 to 15 minutes a sample, too
        long for 30 samples in CI.

@@ -44,7 +44,11 @@ def level_sweep(parameters):
 
 
 def overload(parameters, frequency=3.75e6):
-    """Periods after a 1000-period burst at 1.2 FS until x1 and y return to their peaks at -6 dBFS."""
+    """Periods after a 1000-period burst at 1.2 FS until x1 and y return to their peaks at -6 dBFS.
+
+    The model has no clipping, so a loop that a burst throws into a limit cycle
+    stays there; that is reported as no recovery (None), with the peaks.
+    """
     burst_end = BURST * parameters.period
 
     def tone(time):
@@ -52,10 +56,16 @@ def overload(parameters, frequency=3.75e6):
         return amplitude * np.sin(2 * math.pi * frequency * time)
 
     record = simulate(parameters, tone, BURST + AFTER)
-    x1 = record.states[:, record.names.index("x1")]
-    periods = recovery(x1, record.y, BURST)
-    tail = record_sndr(record, BURST + AFTER - 256, 256, 3, 8)
-    return periods, tail
+    clean = simulate(parameters, lambda time: 0.5 * FULL_SCALE * np.sin(2 * math.pi * frequency * time), BURST + AFTER)
+    x1 = np.abs(record.states[:, record.names.index("x1")])
+    x1_clean = np.abs(clean.states[:, clean.names.index("x1")])
+
+    # A tail far above the clean run's peaks has not recovered, whatever its own peaks say.
+    recovered = np.max(x1[-128:]) < 1.5 * np.max(x1_clean[-128:])
+    return {"recovery_periods": recovery(x1, record.y, BURST) if recovered else None,
+            "tail_sndr_db": record_sndr(record, BURST + AFTER - 256, 256, 3, 8),
+            "clean_sndr_db": record_sndr(clean, BURST + AFTER - 256, 256, 3, 8),
+            "tail_x1_peak_v": float(np.max(x1[-128:])), "clean_x1_peak_v": float(np.max(x1_clean[-128:]))}
 
 
 def hann_sndr(levels):
@@ -95,7 +105,7 @@ def main(runs, out):
         "sweep": {"levels_dbfs": [float(level) for level in LEVELS],
                   **{corner: level_sweep(parameters[corner]) for corner in dict.fromkeys(["tt", worst_corner])}},
         "worst_corner": worst_corner,
-        "overload": dict(zip(("recovery_periods", "tail_sndr_db"), overload(parameters["tt"]))),
+        "overload": overload(parameters["tt"]),
         "departures": departures(),
     }
     with open(os.path.join(out, "records.json"), "w") as stream:
