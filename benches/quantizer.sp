@@ -32,15 +32,16 @@ rclk  clk_s  clk    50
 * opposite to the previous level, one level every two periods. The 10 Ohm source
 * takes up DAC2's step within 0.1 ns. Through 100 Ohm the step still moved y by
 * 14 mV at the next edge when a slow decision delayed d at slow_cold.
-.param vin=0 search=1 od=5m
+.param search=1 od=5m
 .csparam overdrive = {od}
 .param th2=0.1333 th1=0 th0=-0.1333
 .param a2={(1-search)*(th2-od)} b2={(1-search)*(th2+od)}
 .param a1={(1-search)*(th1+od)} b1={(1-search)*(th1-od)}
 .param a0={(1-search)*(th0+od)} b0={(1-search)*(th0-od)}
-vyd   yd     0      pwl(0 {vin+a2} 8.44n {vin+a2} 8.49n {vin+b2} 14.69n {vin+b2} 14.74n {vin+a2}
-+ 20.94n {vin+a2} 20.99n {vin+a1} 27.19n {vin+a1} 27.24n {vin+b1} 33.44n {vin+b1} 33.49n {vin+a1}
-+ 39.69n {vin+a1} 39.74n {vin+a0} 45.94n {vin+a0} 45.99n {vin+b0} 52.19n {vin+b0} 52.24n {vin+a0})
+vyd   ys     0      pwl(0 {a2} 8.44n {a2} 8.49n {b2} 14.69n {b2} 14.74n {a2}
++ 20.94n {a2} 20.99n {a1} 27.19n {a1} 27.24n {b1} 33.44n {b1} 33.49n {a1}
++ 39.69n {a1} 39.74n {a0} 45.94n {a0} 45.99n {b0} 52.19n {b0} 52.24n {a0})
+vin   yd     ys     0
 byp   yp_s   0      v = 0.575 + v(yd)/2
 byn   yn_s   0      v = 0.575 - v(yd)/2
 ryp   yp_s   yp     10
@@ -58,14 +59,20 @@ cd2b  d2b    0      20f
 cd1b  d1b    0      20f
 cd0b  d0b    0      20f
 
-.option method=gear reltol=1e-4
+* Every operating point of this netlist needs gmin stepping, so noopiter skips
+* the direct attempt, which fails after 100 iterations.
+.option method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 save clk d2 d1 d0 i(vdd) yd xdut.t5 xdut.t7 xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq
+save xdut.xc2.srqb xdut.xc1.srqb xdut.xc0.srqb
+save xdut.xc2.sn xdut.xc2.sp xdut.xc1.sn xdut.xc1.sp xdut.xc0.sn xdut.xc0.sp
 
-* trip points, first decision only, bisection over +-60 mV in 8 steps
+* trip points, first decision only, over +-60 mV to 0.47 mV
 * Search state stays in the const plot and crosses from each transient as a
-* string, because every tran opens a new plot.
+* string, because every tran opens a new plot. The search steps out from the tap
+* by 7.5, 15 and 30 mV until the decision turns and then bisects on the grid of
+* an 8-step bisection, so it ends on the same trip point in fewer runs.
 tran 5p 1.8n 0 20p
 if length(time) < 10
   quit 1
@@ -79,14 +86,38 @@ let centre[0] = $spans
 let centre[1] = 0
 let centre[2] = -$spans
 let trip = vector(3)
+let upper = 1.8 * vhalf
+let lower = 0.2 * vhalf
 let n = 0
 while n < 3
   let below = centre[n] - 0.06
   let above = centre[n] + 0.06
-  repeat 8
-    let level = (below + above) / 2
-    alterparam vin=$&level
-    reset
+  let level = centre[n]
+  let reach = 0.0075
+  let first = -1
+
+  * end each run once the comparator under test has decided
+  * A run stops when the StrongARM has regenerated and the SR latch agrees, as
+  * neither changes again before the clock falls. ngspice logs such a run as
+  * interrupted and may repeat the last iteration note of its operating point.
+  delete all
+  if n eq 0
+    stop when v(xdut.xc2.sn) < $&lower when v(xdut.xc2.sp) > $&upper when v(xdut.xc2.srq) > $&upper when v(xdut.xc2.srqb) < $&lower
+    stop when v(xdut.xc2.sp) < $&lower when v(xdut.xc2.sn) > $&upper when v(xdut.xc2.srq) < $&lower when v(xdut.xc2.srqb) > $&upper
+  end
+  if n eq 1
+    stop when v(xdut.xc1.sn) < $&lower when v(xdut.xc1.sp) > $&upper when v(xdut.xc1.srq) > $&upper when v(xdut.xc1.srqb) < $&lower
+    stop when v(xdut.xc1.sp) < $&lower when v(xdut.xc1.sn) > $&upper when v(xdut.xc1.srq) < $&lower when v(xdut.xc1.srqb) > $&upper
+  end
+  if n eq 2
+    stop when v(xdut.xc0.sn) < $&lower when v(xdut.xc0.sp) > $&upper when v(xdut.xc0.srq) > $&upper when v(xdut.xc0.srqb) < $&lower
+    stop when v(xdut.xc0.sp) < $&lower when v(xdut.xc0.sn) > $&upper when v(xdut.xc0.srq) < $&lower when v(xdut.xc0.srqb) > $&upper
+  end
+
+  * one decision
+  * The level moves with alter, as a reset would parse the whole netlist again.
+  while above - below > 0.0007
+    alter vin dc = $&level
     tran 5p 1.8n 0 20p
     if length(time) < 10
       quit 1
@@ -102,10 +133,27 @@ while n < 3
     let high[0] = $decided[1]
     let high[1] = $decided[2]
     let high[2] = $decided[3]
-    if high[n] > vhalf
+    let up = high[n] gt vhalf
+    if up
       let above = level
     else
       let below = level
+    end
+
+    * next level, outwards while the decision holds, then halfway
+    if first lt 0
+      let first = up
+    end
+    if up eq first and reach gt 0
+      let level = centre[n] + (1 - 2 * up) * reach
+      let reach = 2 * reach
+    else
+      let reach = 0
+      let level = (below + above) / 2
+    end
+    if level le below or level ge above
+      let reach = 0
+      let level = (below + above) / 2
     end
   end
   let trip[n] = (below + above) / 2
@@ -115,6 +163,7 @@ while n < 3
   end
   let n = n + 1
 end
+delete all
 let t2 = trip[0]
 let t1 = trip[1]
 let t0 = trip[2]
@@ -124,13 +173,14 @@ let e0 = (trip[2] - centre[2]) * 1e3
 echo "trip points d2 d1 d0 against the ladder (mV): $&e2 $&e1 $&e0"
 
 * timing run
-alterparam vin=0
+* Steps up to 7 ps moved the decision times by less than 1 ps from 5 ps steps
+* and take three quarters of the time.
 alterparam search=0
 alterparam th2=$&t2
 alterparam th1=$&t1
 alterparam th0=$&t0
 reset
-tran 5p 57n
+tran 5p 57n 0 7p
 if length(time) < 10
   quit 1
 end

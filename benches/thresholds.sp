@@ -47,10 +47,14 @@ cd2b  d2b    0      20f
 cd1b  d1b    0      20f
 cd0b  d0b    0      20f
 
-.option method=gear reltol=1e-4
+* Every operating point of this netlist needs gmin stepping, so noopiter skips
+* the direct attempt, which fails after 100 iterations.
+.option method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 save xdut.t5 xdut.t7 xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq
+save xdut.xc2.srqb xdut.xc1.srqb xdut.xc0.srqb
+save xdut.xc2.sn xdut.xc2.sp xdut.xc1.sn xdut.xc1.sp xdut.xc0.sn xdut.xc0.sp
 
 * ideal thresholds from the ladder as simulated
 * Search state stays in the const plot and crosses from each transient as a string,
@@ -70,15 +74,45 @@ let ideal[1] = 0
 let ideal[2] = -$spans
 let found = vector(3)
 
-* bisection over +-60 mV, 8 steps to 0.47 mV
+* search over +-60 mV to 0.47 mV
+* The search steps out from the ideal threshold by 7.5, 15 and 30 mV until the
+* decision turns and then bisects on the grid of an 8-step bisection, so it ends
+* on the same threshold in fewer runs.
+let upper = 1.8 * vhalf
+let lower = 0.2 * vhalf
 let k = 0
 while k < 3
   let lo = ideal[k] - 0.06
   let hi = ideal[k] + 0.06
-  repeat 8
-    let mid = (lo + hi) / 2
-    alterparam vin=$&mid
-    reset
+  let mid = ideal[k]
+  let reach = 0.0075
+  let first = -1
+
+  * end each run once the comparator under test has decided
+  * A run stops when the StrongARM has regenerated and the SR latch agrees, as
+  * neither changes again before the clock falls. ngspice logs such a run as
+  * interrupted and may repeat the last iteration note of its operating point.
+  delete all
+  if k eq 0
+    stop when v(xdut.xc2.sn) < $&lower when v(xdut.xc2.sp) > $&upper when v(xdut.xc2.srq) > $&upper when v(xdut.xc2.srqb) < $&lower
+    stop when v(xdut.xc2.sp) < $&lower when v(xdut.xc2.sn) > $&upper when v(xdut.xc2.srq) < $&lower when v(xdut.xc2.srqb) > $&upper
+  end
+  if k eq 1
+    stop when v(xdut.xc1.sn) < $&lower when v(xdut.xc1.sp) > $&upper when v(xdut.xc1.srq) > $&upper when v(xdut.xc1.srqb) < $&lower
+    stop when v(xdut.xc1.sp) < $&lower when v(xdut.xc1.sn) > $&upper when v(xdut.xc1.srq) < $&lower when v(xdut.xc1.srqb) > $&upper
+  end
+  if k eq 2
+    stop when v(xdut.xc0.sn) < $&lower when v(xdut.xc0.sp) > $&upper when v(xdut.xc0.srq) > $&upper when v(xdut.xc0.srqb) < $&lower
+    stop when v(xdut.xc0.sp) < $&lower when v(xdut.xc0.sn) > $&upper when v(xdut.xc0.srq) < $&lower when v(xdut.xc0.srqb) > $&upper
+  end
+
+  * one decision
+  * The level moves with alter, as a reset would parse the whole netlist again.
+  while hi - lo > 0.0007
+    let plus = 0.575 + mid / 2
+    let minus = 0.575 - mid / 2
+    alter vyp dc = $&plus
+    alter vyn dc = $&minus
     tran 5p 1.5n 0 20p
     if length(time) < 10
       quit 1
@@ -94,10 +128,27 @@ while k < 3
     let outv[0] = $outs[1]
     let outv[1] = $outs[2]
     let outv[2] = $outs[3]
-    if outv[k] > vhalf
+    let up = outv[k] gt vhalf
+    if up
       let hi = mid
     else
       let lo = mid
+    end
+
+    * next level, outwards while the decision holds, then halfway
+    if first lt 0
+      let first = up
+    end
+    if up eq first and reach gt 0
+      let mid = ideal[k] + (1 - 2 * up) * reach
+      let reach = 2 * reach
+    else
+      let reach = 0
+      let mid = (lo + hi) / 2
+    end
+    if mid le lo or mid ge hi
+      let reach = 0
+      let mid = (lo + hi) / 2
     end
   end
   let found[k] = (lo + hi) / 2
@@ -107,6 +158,7 @@ while k < 3
   end
   let k = k + 1
 end
+delete all
 
 let error = abs(found - ideal)
 let error_mv = vecmax(error) * 1e3

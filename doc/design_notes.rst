@@ -688,6 +688,28 @@ a deck where marked.
      - A hold false path from rst_n. ABC area mapping, 50% utilisation and
        a placement density of 0.65 (routing in 69 to 81 s).
 
+The quantizer and thresholds benches were shortened for CI's time without
+changing what they read. Every operating point of the extracted core needs
+gmin stepping, so ``noopiter`` skips the direct attempt. The search moves y
+with ``alter`` instead of a reset, which parsed the netlist again (about
+1.7 s a run). Each search run stops once the StrongARM's outputs sit at
+opposite rails and the SR latch agrees, and the search steps out from the
+tap by 7.5, 15 and 30 mV before it bisects on the same 0.47 mV grid (18 to
+19 runs instead of 24). The timing run takes a 7 ps maximum step. With
+scratch copies of the decks the trip points and thresholds were the same to
+the printed digit at tt, at slow_cold and on two mismatch samples, and the
+decision time moved by 0.52 ps at tt and 0.32 ps at slow_cold against the
+5 ps run (0.664065 against 0.664581 ns at tt). A 10 ps step moved it by
+1.07 ps and was not kept. KLU moved one sample's thresholds by a step,
+because it changes which latch state the operating point lands in, and was
+not kept either. A run at tt took 6.0 CPU minutes against 9.4 for the
+committed quantizer deck, and two threshold samples 4.2 against 8.0, each
+pair run at the same time on the same machine. Near-trip search runs at
+slow_cold end with the SR latch still mid-rail (srq at 0.618 V for a
+decision heading low at -1.875 mV), so the 1.3 ns read window, not the
+comparator, sets the slow-corner trip point to within about one step. Both
+decks keep that window, as before.
+
 The model's block runs show the Gm-C at 63.3 uS at tt against the 59 uS
 of its design, and a run with an ideal 10 uA in place of the bias block's
 ib_gm read 59.98 uS (scratch copy of benches/model/gmc.sp). The bias block
