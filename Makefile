@@ -60,9 +60,10 @@ overload: layout
 flow:
 	bash flow/run.sh
 
-# results tables from a whole run of both configurations: make datasheet RUN="CI run of abc1234"
+# results tables from a whole run of both configurations and from make records:
+# make datasheet RUN="CI run of abc1234" RECORDS="make records at commit abc1234"
 datasheet:
-	$(PYTHON) doc/datasheet.py "$(RUN)" build/signoff build/records/records.json doc/datasheet_tables.rst
+	$(PYTHON) doc/datasheet.py "$(RUN)" build/signoff "$(RECORDS)" build/records/records.json doc/datasheet_tables.rst
 
 # drawn quantizer core: GDS for sign-off and the datasheet's PNG
 layout:

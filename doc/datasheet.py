@@ -3,12 +3,13 @@
 # ==========================================================
 """Writes doc/datasheet_tables.rst from what a sign-off run leaves.
 
-Usage: datasheet.py RUN_NAME SIGNOFF_BUILD RECORDS_JSON OUT_RST
+Usage: datasheet.py RUN_NAME SIGNOFF_BUILD RECORDS_NAME RECORDS_JSON OUT_RST
 
 SIGNOFF_BUILD is the build/signoff folder of a whole `signoff run` of
 both configurations (iron_delta/spec/values.csv, qcore/spec/values.csv,
 and the model bench's model.json at each corner). RECORDS_JSON is the
-output of `make records`. RUN_NAME names the run in every table.
+output of `make records`. RUN_NAME and RECORDS_NAME name the two runs in
+the tables that come from them.
 """
 
 import csv
@@ -24,6 +25,7 @@ sys.path.insert(0, ROOT)
 
 from model.spice import SpiceError, figures  # noqa: E402
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+K2_PER_GM_T_CT = 2 * 0.685 / 0.2
 
 
 class DatasheetError(Exception):
@@ -68,11 +70,19 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def source(netlists, row):
-    if row["figure"].startswith("model."):
-        return "model"
-    kinds = sorted(set(netlists))
-    return ", ".join(kinds)
+# what each bench simulates
+SOURCES = {"quantizer": "extracted core", "thresholds": "extracted core", "gmc": "schematic, extracted core on y",
+           "loop": "extracted core in the loop", "model": "model", "ota": "schematic", "psr": "schematic",
+           "dac1": "schematic", "decimator": "Icarus", "flow": "routed layout"}
+
+
+def source(config, row):
+    bench = row["figure"].split(".")[0]
+    if config == "qcore":
+        return "extracted core"
+    if bench not in SOURCES:
+        raise DatasheetError(f"no source is known for bench {bench}")
+    return SOURCES[bench] + (" against the model" if row["name"] == "model_agreement" else "")
 
 
 def table(title, header, lines):
@@ -100,10 +110,10 @@ def results(run, build):
             met = ("min" not in row or worst >= row["min"]) and ("max" not in row or worst <= row["max"])
             state = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
             lines.append((config, name, limit_text(row), f"{min(numbers):.4g}", f"{typical[0]:.4g}" if typical else "",
-                          f"{max(numbers):.4g}", state, source([n for _, _, n in found], row)))
+                          f"{max(numbers):.4g}", state, source(config, row)))
     return table(f"The rows below come from the {run}. Minimum and maximum are taken over every corner and sample a row "
                  "is judged at, and typical is the tt figure (the first sample where a row has several).",
-                 ("Configuration", "Row", "Limit", "Minimum", "Typical", "Maximum", "Status", "Netlist"), lines)
+                 ("Configuration", "Row", "Limit", "Minimum", "Typical", "Maximum", "Status", "Source"), lines)
 
 
 def models(run, build):
@@ -166,8 +176,9 @@ def per_corner(run, build):
     csv_values = values_of(os.path.join(build, "iron_delta", "spec", "values.csv"))
     for corner in CORNERS:
         gm = logged(build, "gmc", corner, ["gm_min_us", "gm_us", "gm_max_us", "gm_t_ct_000", "gm_t_ct_100", "gm_t_ct_111"])
+        k2 = [K2_PER_GM_T_CT * gm[f"gm_t_ct_{code}"] for code in ("000", "100", "111")]
         trim.append((corner, f"{gm['gm_min_us']:.1f}", f"{gm['gm_us']:.1f}", f"{gm['gm_max_us']:.1f}",
-                     f"{gm['gm_t_ct_000']:.3f}", f"{gm['gm_t_ct_100']:.3f}", f"{gm['gm_t_ct_111']:.3f}"))
+                     *(f"{value:.3f}" for value in k2)))
         margins = []
         for row in ("ota_ugf", "ota_pm", "ota_cm_pm", "gm_cm_pm"):
             found = [value for where, value, _ in csv_values.get(row, []) if where == corner]
@@ -187,7 +198,8 @@ def per_corner(run, build):
         power.append(("DAC1, bias and the rest of VDD", f"{loop['vdd_power_mw'] - sum(blocks.values()):.2f}", "loop bench less the above"))
         power.append(("references and IBIAS", f"{loop['power_mw'] - loop['vdd_power_mw']:.2f}", "loop bench"))
         power.append(("total", f"{loop['power_mw']:.2f}", "loop bench"))
-    text = table(f"Gm of the Gm-C at trim codes 000, 100 and 111, and Gm T / C_T (k2 at the mid code), from the gmc bench of the {run}.",
+    text = table(f"Gm of the Gm-C at trim codes 000, 100 and 111, and k2 = 2 Gm T V_X1 / (C_T V_QFS) with V_X1 = 0.685 V and "
+                 f"V_QFS = 0.2 V, from the gmc bench of the {run} (design: k2 = 1 at code 100).",
                  ("Corner", "Gm 000 (uS)", "Gm 100 (uS)", "Gm 111 (uS)", "k2 000", "k2 100", "k2 111"), trim)
     text += "\n" + table(f"Unity-gain frequency and phase margins of every feedback loop at each corner, from the {run}.",
                           ("Corner", "OTA loop UGF (MHz)", "OTA PM (deg)", "OTA CM PM (deg)", "Gm-C CM PM (deg)"), stability)
@@ -197,8 +209,10 @@ def per_corner(run, build):
 
 def noise(run, build):
     lines = []
-    for path in sorted(glob.glob(os.path.join(build, "iron_delta", "spec", "model", "*", "model.json"))):
-        corner = os.path.basename(os.path.dirname(path))
+    for corner in CORNERS:
+        path = os.path.join(build, "iron_delta", "spec", "model", corner, "model.json")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"no {path}")
         with open(path) as stream:
             stored = json.load(stream)["figures"]
         density = stored["noise_in_psd"]
@@ -212,10 +226,10 @@ def noise(run, build):
                   "Preamplifier noise at y (mV rms)"), lines)
 
 
-def main(run, build, records_path, out):
+def main(run, build, records_run, records_path, out):
     try:
         text = "\n".join([results(run, build), models(run, build), per_corner(run, build), noise(run, build),
-                          records(run, records_path)])
+                          records(records_run, records_path)])
     except (DatasheetError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -226,7 +240,7 @@ def main(run, build, records_path, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 6:
         print(__doc__, file=sys.stderr)
         sys.exit(2)
     sys.exit(main(*sys.argv[1:]))

@@ -22,11 +22,11 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone) of commit 240ff87 (2026-12-20, 36 minutes on 8 cores, verdict SIGNOFF OPEN for both configurations). The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone beside shared/, empty HOME) of commit b6df9e7 (2026-12-20, 70 minutes on 8 cores and 376 CPU minutes, verdict SIGNOFF OPEN for both configurations). The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| decision_time | <= 1.1 ns | 1.257 ns | slow_cold | extracted | open: met at tt (0.665 ns) and fast_hot (0.511 ns), missed at slow_hot (1.232 ns) and slow_cold |
+| decision_time | <= 1.1 ns | 1.257 ns | slow_cold | extracted | open: met at tt (0.664 ns) and fast_hot (0.510 ns), missed at slow_hot (1.232 ns) and slow_cold |
 | threshold_error | <= 30 mV | 20.4 mV | tt, worst of 30 samples | extracted | met |
 | ota_ugf | >= 250 MHz | 508 MHz | slow_hot | schematic | met |
 | ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
@@ -37,37 +37,39 @@ The table below gives every row of the specification with its worst figure and c
 | sndr_typical | >= 40 dB | 45.2 dB | tt | extracted core in the loop | met |
 | sndr | >= 40 dB | 42.3 dB | slow_hot | extracted core in the loop | met |
 | power | <= 10 mW | 4.91 mW | tt | extracted core in the loop | met |
-| model_agreement | <= 5 dB | none | | | pending, the model is not built |
-| model_sndr | >= 46 dB | none | | | pending, the model is not built |
-| model_sndr_stretch | >= 50 dB | none | | | not built (stretch) |
-| decimator_bench | 0 mismatches | none | | | pending, the decimator is not built |
-| decimator_reset | 0 unknown outputs | none | | | pending, the decimator is not built |
-| flow_setup | >= 0 ns | none | | | pending, the flow is not built |
-| flow_hold | >= 0 ns | none | | | pending, the flow is not built |
-| flow_violations | 0 | none | | | pending, the flow is not built |
+| model_agreement | <= 5 dB | 6.94 dB | fast_hot | model against the transistor loop | open: 4.65 dB at tt, 1.83 dB at slow_cold and 4.48 dB at slow_hot, missed at fast_hot after three recorded attempts |
+| model_sndr | >= 46 dB | 47.5 dB | slow_hot | model, worst of 8 draws | met |
+| model_sndr_stretch | >= 50 dB | 47.5 dB | slow_hot | model, worst of 8 draws | missed (stretch, gates nothing) |
+| decimator_bench | 0 mismatches | 0 | logic | Icarus, the model's bitstream | met |
+| decimator_reset | 0 unknown outputs | 0 | logic | Icarus | met |
+| flow_setup | >= 0 ns | 0.647 ns | slow and fast, 5% derate | routed decimator | met |
+| flow_hold | >= 0 ns | 0.094 ns | slow and fast, 5% derate | routed decimator | met |
+| flow_violations | 0 | 0 | | routed decimator | met |
 
-The decision time was met on the schematic core (0.800 ns at slow_cold, CI run of commit 3f096c3). As extracted it misses at the slow corners after three recorded attempts and stays in signoff/pending (doc/design_notes.rst, section 1.6). The drawn core passes DRC and LVS in the same run (27,823 um2). The quantizer bench first finds each comparator's trip point and then times decisions 5 mV beyond it. The trip points it printed lie within -2.1 to +8.2 mV of the ladder's taps, and the retiming latch's output d followed the falling clock edge after 241 ps at the slow corners, against 143 ps on the schematic core. The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
+The decision time was met on the schematic core (0.800 ns at slow_cold, CI run of commit 3f096c3). As extracted it misses at the slow corners after three recorded attempts and stays in signoff/pending (doc/design_notes.rst, section 1.6). The transistor record at fast_hot lies 6.94 dB under the mean of 32 model records, so model_agreement stays in signoff/pending with its three attempts (design notes, section 1.8). The model's own SNDR meets its row at every corner. Three planted faults are caught in the same run: the OTA's Miller capacitors cut to a quarter (ota_pm), the Gm-C's input divider at 2/3 instead of 1/3 (model_sndr) and the decimator's two phases swapped (decimator_bench). The layout fault waits for a drawn core that meets decision_time. The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | sndr_lowrc_low_supply | >= 40 dB | 47.2 dB | fast_hot process, R and C, at 1.08 V | met |
 | sndr_mismatch | >= 40 dB | 47.8 dB | tt, worst of 2 samples | met |
 | sndr_mismatch_slow | >= 40 dB | 42.4 dB | slow_cold, worst of 2 samples | met |
-| dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
+| dac1_transition | <= 0.2% | 0.043% | slow_hot | met |
 | dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
 | psr_corners | >= 40 dB | 43.70 dB | slow_hot, nominal | met |
 
-The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to the DAC switching, in periods).
+The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to d, in periods, and the model column is the mean of 32 model records from the block runs that the loop bench makes at its corner).
 
-| Corner | SNDR | x1 peak | y peak | Loop delay | Power | Wall time |
+| Corner | SNDR | Model mean | x1 peak | y peak | Loop delay | Power |
 |---|---|---|---|---|---|---|
-| tt | 45.2 dB | 0.469 V | 0.400 V | 0.538 T | 4.91 mW | 11.7 min |
-| slow_cold | 45.9 dB | 0.339 V | 0.346 V | 0.570 T | 3.72 mW | 12.1 min |
-| slow_hot | 42.3 dB | 0.317 V | 0.331 V | 0.559 T | 3.87 mW | 12.1 min |
-| fast_hot | 44.0 dB | 0.630 V | 0.488 V | 0.525 T | 6.19 mW | 13.8 min |
-| fast_hot at 1.08 V | 47.2 dB | 0.486 V | 0.379 V | 0.538 T | 4.41 mW | 11.3 min |
+| tt | 45.2 dB | 49.9 dB | 0.469 V | 0.400 V | 0.538 T | 4.91 mW |
+| slow_cold | 45.9 dB | 47.8 dB | 0.339 V | 0.346 V | 0.570 T | 3.72 mW |
+| slow_hot | 42.3 dB | 46.8 dB | 0.317 V | 0.331 V | 0.559 T | 3.87 mW |
+| fast_hot | 44.0 dB | 50.9 dB | 0.630 V | 0.488 V | 0.525 T | 6.19 mW |
+| fast_hot at 1.08 V | 47.2 dB | 51.3 dB | 0.486 V | 0.379 V | 0.538 T | 4.41 mW |
 
-The wall time is that of each single-threaded ngspice run while up to eight ran at once. The loop bench keeps a 10 ps print step and lets ngspice's internal step grow to 50 ps (doc/design_notes.rst, section 5). A single record scatters by 2 to 3 dB with the tone's phase. Four records at slow_hot that differ in the tone's phase read 42.28, 46.22, 45.77 and 42.34 dB with the extracted core (mean 44.15 dB) and 46.2 dB as the mean on the schematic core, so the goal of a four-record mean of 46 dB is missed there with the extracted core (design notes, sections 1.7 and 3).
+A single transistor record scatters by 2 to 3 dB with the tone's phase (design notes, sections 1.7 and 3). The long records of the model and the overload records are in the datasheet, section 4.
+
+CI takes longer than it should. The run above took 70 minutes on 8 cores and 376 CPU minutes (bash's `times` at the end of .ci/run), against the 45 minutes and 200 CPU minutes it is meant to stay under, so on a machine with 2 cores it would not end within CI's 120 minutes. The nine loop runs dominate: each simulates the modulator with the extracted core for 288 periods (over 20 CPU minutes, read from the processes during the run) and then the blocks for the model (about 2.5 CPU minutes). The quantizer and thresholds benches were shortened for this run, with the same trip points and thresholds and decision times within 0.52 ps of the earlier decks (design notes, section 1.8). The compact redrawing of the quantizer core is the next step for the rest.
 
 ![Output spectrum at tt, CI run of commit 240ff87](doc/loop_spectrum_tt.png)
 
