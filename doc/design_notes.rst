@@ -717,12 +717,12 @@ therefore feeds the Gm-C more than 10 uA, and k2 is about 6% high at tt.
 DAC1's units read 33.88 uA against 33.3 uA for the same reason. Neither is
 a row, and both are left for the Gm-C's trim work.
 
-The model is compared with the transistor loop by model_agreement. The
-mean of 32 model records from the model bench's block runs (``make
-records``) reads 49.9 dB at tt, 47.8 dB at slow_cold, 46.8 dB at slow_hot
-and 50.9 dB at fast_hot. Against the transistor records of the CI run of
-commit 240ff87 (45.2, 45.9, 42.3 and 44.0 dB) the gap is 4.7, 1.9, 4.5
-and 6.9 dB, so the row is missed at fast_hot. Single transistor records
+The model is compared with the transistor loop by model_agreement. In the
+CI run of commit b6df9e7 the loop bench's mean of 32 model records reads
+49.88 dB at tt, 47.78 dB at slow_cold, 46.75 dB at slow_hot and 50.93 dB
+at fast_hot. Against the transistor records of the same run (45.23,
+45.95, 42.28 and 43.99 dB) the gap is 4.65, 1.83, 4.48 and 6.94 dB, so the
+row is missed at fast_hot. Single transistor records
 scatter by 3 to 6 dB with the tone's phase (sections 1.7 and 3). Three
 attempts on the model's fidelity were made with scratch copies of
 model/loop.py, at each corner, on the same block figures.
@@ -763,7 +763,7 @@ model/loop.py, at each corner, on the same block figures.
 None of them closes the gap at fast_hot, and none was kept. What the
 transistor loop loses at fast_hot and 1.32 V is not located: at fast_hot
 with 1.08 V it read 47.2 dB in the same CI run. The row stays in
-signoff/pending with the figures of the latest CI run (README).
+signoff/pending with these figures.
 
 2. Budgets not met
 ==================
