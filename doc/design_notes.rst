@@ -680,6 +680,14 @@ a deck where marked.
    * - The first word after reset would have held no sample (y[-1] = 0).
      - The output register loaded on the first phase after reset.
      - A primed flop skips that one load, so word m ends on x[4m+3].
+   * - The model's overload record read a recovery of 4 periods while its
+       last 256 periods read 13.9 dB (``make records``, tt).
+     - The model has no clipping, so the burst left it in a limit cycle
+       with x1 near 16 V, and the recovery was measured against that
+       record's own tail.
+     - The tail is first compared with a clean record's peak, and a tail
+       above 1.5 times it is reported as no recovery. The transistor run of
+       ``make overload`` gives the recovery (datasheet, section 4).
    * - The flow added a hold buffer on rst_n, and detailed routing took up
        to 191 s.
      - A removal check from rst_n, which feeds only the two-flop
@@ -725,7 +733,8 @@ at fast_hot. Against the transistor records of the same run (45.23,
 row is missed at fast_hot. Single transistor records
 scatter by 3 to 6 dB with the tone's phase (sections 1.7 and 3). Three
 attempts on the model's fidelity were made with scratch copies of
-model/loop.py, at each corner, on the same block figures.
+model/loop.py, at each corner, on the block figures of ``make records`` at
+commit 3249e93 (the same decks and circuits as the CI run).
 
 .. list-table::
    :header-rows: 1
