@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 # ==========================================================
-# qcore.py  quantizer core layout, GDS and PNG
+# qcore.py  quantizer core layout, hand placed
 # ==========================================================
-# Run from the project root as $PYTHON_EXE layout/qcore.py [GDS [PNG]]. It draws qcore
-# from the kit's PCells with the sizes and nets of ip/*.spice, writes the GDS
-# (build/layout/qcore.gds) and generates the PNG (doc/qcore_layout.png) from it.
+# Run from the project root as $PYTHON_EXE layout/qcore.py [GDS [PNG]].
 import os
-import re
 import sys
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
@@ -18,17 +15,14 @@ GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/qcore.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/qcore_layout.png"
 
 # ----------------------------------------------------------
-# layers and rules
+# layers
 # ----------------------------------------------------------
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
          "nwell": (31, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
          "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
          "tm1": (126, 0)}
-PITCH = 0.42            # routing columns and channel tracks
-MARGIN = 0.3            # keep-out at block edges, so that blocks abut
-TAP = (-1.70, -1.34)    # tap diffusion under every MOS row
-GAP = 0.5               # between rows
-SUPPLY = {"vss", "vdd"}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -40,11 +34,40 @@ def snap(value):
 
 
 def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
     cell.shapes(layers[layer]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
-def via(cell, layer, x, y, size=0.19):
+def cut(cell, layer, x, y, size=0.19):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hwire(cell, layer, y, x0, x1, width=0.2):
+    """A horizontal wire whose ends reach 0.145 past the via centres x0 and x1, and at
+    least 0.72 long for the minimum metal area."""
+    x0, x1 = sorted((x0, x1))
+    grow = max(0.0, (0.72 - (x1 - x0 + 0.29)) / 2)
+    rect(cell, layer, x0 - 0.145 - grow, y - width / 2, x1 + 0.145 + grow, y + width / 2)
+
+
+def vwire(cell, layer, x, y0, y1, width=0.2):
+    y0, y1 = sorted((y0, y1))
+    grow = max(0.0, (0.72 - (y1 - y0 + 0.29)) / 2)
+    rect(cell, layer, x - width / 2, y0 - 0.145 - grow, x + width / 2, y1 + 0.145 + grow)
+
+
+def stack(cell, x, y, low, high):
+    """Vias from metal `low` up to metal `high` at (x, y), a 0.38 pad on each metal between."""
+    first, last = METALS.index(low), METALS.index(high)
+    for n in range(first, last):
+        cut(cell, CUTS[METALS[n]], x, y)
+        if n > first:
+            rect(cell, METALS[n], x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def label(cell, net, x, y, layer="m4"):
+    cell.shapes(layout.layer(LAYER[layer][0], 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
 def boxes(cell, layer):
@@ -56,80 +79,37 @@ def boxes(cell, layer):
 
 
 # ----------------------------------------------------------
-# schematic sizes and nets
-# ----------------------------------------------------------
-def netlist(path, ports):
-    """{device: (nets, model, parameters)} of one subcircuit, its nets renamed by ports."""
-    devices = {}
-    for line in open(path):
-        line = line.split("$")[0].strip()
-        if not line.lower().startswith("x"):
-            continue
-        words = line.split()
-        fields = [w for w in words[1:] if "=" not in w]
-        values = dict(w.split("=") for w in words[1:] if "=" in w)
-        nets = [ports.get(n, n) for n in fields[:-1]]
-        devices[words[0]] = (nets, fields[-1], {k: float(re.sub(r"u$", "", v)) for k, v in values.items()})
-    return devices
-
-
-def ports(path, name):
-    for line in open(path):
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            return words[2:]
-
-
-# Comparator pins that all three slices share keep qcore's net name; the others are the
-# slice's own and leave it through an exit.
-QCORE = netlist("ip/qcore.spice", {})
-SLICE_NAMES = ("xc2", "xc1", "xc0")
-PINS = {name: dict(zip(ports("ip/comparator.spice", "comparator"), QCORE[name][0])) for name in SLICE_NAMES}
-COMMON = {pin: net for pin, net in PINS["xc2"].items() if all(PINS[other][pin] == net for other in SLICE_NAMES)}
-OWN = [pin for pin in PINS["xc2"] if pin not in COMMON]
-COMPARATOR = netlist("ip/comparator.spice", COMMON)
-DAC = netlist("ip/dac2.spice", {})
-LADDER = netlist("ip/ladder.spice", {})
-
-
-# ----------------------------------------------------------
 # devices
 # ----------------------------------------------------------
-class Device:
-    """A drawn device in its own frame. Pins are M2 bars (net, y, x0, x1, columns); None spans the slot."""
-
-    def __init__(self, name, cell, width, low, high, pins, kind):
-        self.name, self.cell, self.width, self.low, self.high = name, cell, width, low, high
-        self.pins, self.kind = pins, kind
-
-
-cache = {}
+# A MOS cell has its activ from x = 0 and y = 0 to (width, finger). Its contact strips
+# alternate: even strips reach down to y = -0.92, odd ones to y = -0.5, each with a
+# Via1 to Metal2, and the gates are strapped above the activ with a Via1 at
+# y = finger + 0.33. A tied set of strips runs down to the tap instead.
+TAP = (-1.70, -1.34)
+PIN_Y = {"even": -0.92, "odd": -0.5}
+cells = {}
 
 
 def pcell(kind, params):
     key = (kind, tuple(sorted(params.items())))
-    if key not in cache:
-        cache[key] = layout.create_cell(kind, "SG13_dev", params)
-    return cache[key]
+    if key not in cells:
+        cells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return cells[key]
 
 
-def mos(name, devices, split=None):
-    """A transistor with its gate strap on top, drain and source bars below. split: (w, ng) of one part."""
-    (d, g, s, _), model, size = devices[name.split("/")[0]]
-    kind = "pmos" if "pmos" in model else "nmos"
-    w, l, ng = size["w"], size["l"], int(size.get("ng", 1))
-    if split:
-        w, ng = split
-    if d in SUPPLY and s not in SUPPLY:
-        d, s = s, d
-    tied = s in SUPPLY
-    key = (kind, w, l, ng, tied)
-    if key not in cache:
+class Mos:
+    def __init__(self, kind, w, l, ng, tied=None):
+        self.kind, self.w, self.l, self.ng, self.tied = kind, w, l, ng, tied
+        self.finger = w / ng
+        key = ("mos", kind, w, l, ng, tied)
+        if key in cells:
+            self.cell, self.width, self.strips, self.gates = cells[key]
+            return
         device = pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
-        cell = layout.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}" + "_tied" * tied)
+        cell = layout.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}" + (f"_{tied}" if tied else ""))
         cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
-        finger = w / ng
-        strips = sorted({(x0, x1) for x0, y0, x1, y1 in boxes(device, "m1")})
+        finger = self.finger
+        strips = sorted({round((x0 + x1) / 2, 3) for x0, y0, x1, y1 in boxes(device, "m1")})
         gates = sorted({(x0, x1) for x0, y0, x1, y1 in boxes(device, "poly")})
 
         # gate strap
@@ -142,723 +122,746 @@ def mos(name, devices, split=None):
         first = middle - (count - 1) * 0.18
         for n in range(count):
             rect(cell, "cont", first + n * 0.36 - 0.08, finger + 0.25, first + n * 0.36 + 0.08, finger + 0.41)
-        rect(cell, "m1", min(first - 0.13, middle - 0.185), finger + 0.20,
-             max(first + (count - 1) * 0.36 + 0.13, middle + 0.185), finger + 0.46)
-        via(cell, "v1", middle, finger + 0.33)
+        if count == 1:
+            # narrow, so the straps of neighbours a gate pitch apart keep their spacing
+            rect(cell, "m1", middle - 0.105, finger + 0.18, middle + 0.105, finger + 0.62)
+        else:
+            rect(cell, "m1", first - 0.13, finger + 0.20, first + (count - 1) * 0.36 + 0.13, finger + 0.46)
+        cut(cell, "v1", middle, finger + 0.33)
 
-        # drains, sources
-        for index, (x0, x1) in enumerate(strips):
-            centre = (x0 + x1) / 2
-            if index % 2:
-                rect(cell, "m1", x0, -0.645, x1, 0)
-                rect(cell, "m1", centre - 0.105, -0.645, centre + 0.105, -0.355)
-                via(cell, "v1", centre, -0.5)
-            elif tied:
-                rect(cell, "m1", x0, TAP[1] - 0.1, x1, 0)
-            else:
-                rect(cell, "m1", x0, -1.065, x1, 0)
-                rect(cell, "m1", centre - 0.105, -1.065, centre + 0.105, -0.775)
-                via(cell, "v1", centre, -0.92)
-        width = max(b[2] for b in boxes(device, "activ"))
-        cache[key] = (cell, width, finger)
-    cell, width, finger = cache[key]
-    pins = [(g, finger + 0.33), (d, -0.5)] + ([] if tied else [(s, -0.92)])
-    device = Device(name, cell, width, TAP[0] - 0.1, finger + 0.69, [(n, y, None, None, 1) for n, y in pins], "mos")
-    device.finger, device.polarity = finger, kind
-    return device
+        # strips
+        for index, x in enumerate(strips):
+            parity = "odd" if index % 2 else "even"
+            if parity == tied:
+                rect(cell, "m1", x - 0.08, TAP[1] - 0.1, x + 0.08, 0)
+                continue
+            y = PIN_Y[parity]
+            rect(cell, "m1", x - 0.08, y - 0.145, x + 0.08, 0)
+            rect(cell, "m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            cut(cell, "v1", x, y)
+        self.width = max(b[2] for b in boxes(device, "activ"))
+        self.strips, self.gates, self.cell = strips, middle, cell
+        cells[key] = (cell, self.width, strips, middle)
 
 
-def resistor(name, devices, left=None, ends=None, length=None):
-    """An rppd segment laid horizontally, a bar from each end to the middle; `left` names the left end's net.
-    ends and length draw one of two series parts."""
-    (a, b, _), _, size = devices[name.split("/")[0]]
-    a, b = ends or (a, b)
-    if left == b:
-        a, b = b, a
-    w, l = size["w"], length or size["l"]
-    key = ("rppd", w, l)
-    if key not in cache:
-        device = pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0})
-        box = device.dbbox().transformed(db.DTrans(db.DTrans.R90))
-        cell = layout.create_cell(f"rppd_w{w:g}_l{l:g}")
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(-box.left, -box.bottom))))
-        heads = boxes(cell, "m1")
-        for x0, y0, x1, y1 in heads:
-            via(cell, "v1", (x0 + x1) / 2, (y0 + y1) / 2)
-        cache[key] = (cell, cell.dbbox(), heads)
-    cell, box, heads = cache[key]
-    y = (heads[0][1] + heads[0][3]) / 2
-    pins = [(a, y, heads[0][0], box.width() / 2 - 0.2, 1), (b, y, box.width() / 2 + 0.2, heads[-1][2], 1)]
-    return Device(name, cell, box.width(), 0, box.height(), pins, "res")
+class Resistor:
+    """An rppd segment standing up, Via1 on each head; pins are the heads' centres."""
+
+    def __init__(self, w, l):
+        key = ("rppd", w, l)
+        if key not in cells:
+            device = pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0})
+            cell = layout.create_cell(f"rppd_w{w:g}_l{l:g}")
+            cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+            heads = boxes(device, "m1")
+            for x0, y0, x1, y1 in heads:
+                for dx in (-0.25, 0.25):
+                    cut(cell, "v1", (x0 + x1) / 2 + dx, (y0 + y1) / 2)
+                rect(cell, "m2", x0, y0, x1, y1)
+            cells[key] = (cell, [((x0 + x1) / 2, (y0 + y1) / 2) for x0, y0, x1, y1 in heads], device.dbbox())
+        self.cell, self.heads, self.box = cells[key]
+        self.w, self.l = w, l
 
 
-def ladder():
-    """The threshold ladder: vertical rppd segments in series, a dummy at each end."""
-    names = sorted(LADDER, key=lambda n: int(n[2:]))
-    size = LADDER[names[0]][2]
-    w, l, pitch = size["w"], size["l"], 2.0
-    device = pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0})
-    heads = boxes(device, "m1")
-    low, high = heads[0], heads[-1]
+# ----------------------------------------------------------
+# placement
+# ----------------------------------------------------------
+class Placed:
+    """A device placed at (x, y), flip mirroring it about its own vertical axis. Pins are
+    in the parent's frame."""
+
+    def __init__(self, parent, device, x, y, flip=False):
+        self.device, self.x, self.y, self.flip = device, x, y, flip
+        if flip:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(x + device.width, y))
+        else:
+            trans = db.DTrans(db.DVector(x, y))
+        parent.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+
+    def px(self, local):
+        return snap(self.x + (self.device.width - local if self.flip else local))
+
+    def py(self, local):
+        return snap(self.y + local)
+
+    def pin(self, name):
+        """(y, [x, ...]) of a pin: gate, even or odd."""
+        device = self.device
+        if name == "gate":
+            return self.py(device.finger + 0.33), [self.px(device.gates)]
+        strips = device.strips[0 if name == "even" else 1::2]
+        return self.py(PIN_Y[name]), sorted(self.px(x) for x in strips)
+
+    @property
+    def left(self):
+        return snap(self.x)
+
+    @property
+    def right(self):
+        return snap(self.x + self.device.width)
+
+
+def tap(cell, kind, x0, x1, y):
+    """A tap strip under a row, its Metal1 the rail."""
+    a0, a1 = y + TAP[0], y + TAP[1]
+    rect(cell, "activ", x0, a0, x1, a1)
+    rect(cell, "m1", x0, a0 + 0.05, x1, a1 - 0.05)
+    n = int((x1 - x0 - 0.3) / 0.5) + 1
+    for k in range(n):
+        cx = (x0 + x1) / 2 + (k - (n - 1) / 2) * 0.5
+        rect(cell, "cont", cx - 0.08, (a0 + a1) / 2 - 0.08, cx + 0.08, (a0 + a1) / 2 + 0.08)
+    if kind == "nmos":
+        rect(cell, "psd", x0 - 0.1, a0 - 0.1, x1 + 0.1, a1 + 0.1)
+    return (a0 + a1) / 2
+
+
+def pmos_row(cell, x0, x1, y, finger, devices=()):
+    """The n-well and tap of a PMOS row, and one implant over its devices."""
+    rect(cell, "nwell", x0 - 0.3, y + TAP[0] - 0.3, x1 + 0.3, y + finger + 0.31)
+    if devices:
+        rect(cell, "psd", min(p.left for p in devices) - 0.3, y - 0.3, max(p.right for p in devices) + 0.3, y + finger + 0.3)
+    return tap(cell, "pmos", x0, x1, y)
+
+
+def join(cell, name, *placed):
+    """One Metal2 bar over the pins `name` of several devices."""
+    y = placed[0].pin(name)[0]
+    xs = [x for p in placed for x in p.pin(name)[1]]
+    hwire(cell, "m2", y, min(xs), max(xs))
+    return y, xs
+
+
+def mirrored(cell, device, inner, y):
+    """A device on the left with its inner edge `inner` from the axis, and its mirror image."""
+    left = Placed(cell, device, -inner - device.width, y)
+    right = Placed(cell, device, inner, y, flip=True)
+    return left, right
+
+
+def both(draw):
+    """Draw a left-half shape and its mirror image; draw takes the side's sign (-1 left)."""
+    draw(-1)
+    draw(1)
+
+
+def connect(cell, x, pins, low="m2", high="m3"):
+    """A vertical wire on `high` at x through the pins (y, xs), each pin's bar on `low`
+    stretched to x with a via stack where they meet."""
+    for y, xs in pins:
+        hwire(cell, low, y, min(list(xs) + [x]), max(list(xs) + [x]))
+        stack(cell, x, y, low, high)
+    ys = [y for y, _ in pins]
+    vwire(cell, high, x, min(ys), max(ys))
+
+
+def gate_bar(cell, placed, extra=()):
+    y, xs = placed.pin("gate")
+    xs = list(xs) + list(extra)
+    left, right = min(xs), max(xs)
+    if right - left < 0.43:
+        middle = (left + right) / 2
+        left, right = middle - 0.215, middle + 0.215
+    hwire(cell, "m2", y, left, right)
+    return y, xs
+
+
+def strip_bar(cell, placed, name, extra=()):
+    y, xs = placed.pin(name)
+    xs = list(xs) + list(extra)
+    left, right = min(xs), max(xs)
+    if right - left < 0.43:
+        middle = (left + right) / 2
+        left, right = middle - 0.215, middle + 0.215
+    hwire(cell, "m2", y, left, right)
+    return y, xs
+
+
+# ==========================================================
+# comparator slice
+# ==========================================================
+# The slice is mirror-symmetric about x = 0. The left half carries op, x1, sn, dn, bn,
+# srqb, sa and qb, the right half their partners. Coordinates are in um from the axis
+# and the slice's bottom edge.
+HALF = 13.5             # half the slice pitch
+NMOS, PMOS = "nmos", "pmos"
+
+
+def slice_cell():
+    cell = layout.create_cell("comparator")
+    at = {}
+
+    # ------------------------------------------------------
+    # preamplifier tails, two rows
+    # ------------------------------------------------------
+    tail = Mos(NMOS, 24, 4, 2, tied="even")
+    at["xt3"], at["xt4"] = mirrored(cell, tail, 0.3, 2.0)
+    at["xt2"], at["xt1"] = mirrored(cell, tail, 0.3, 16.8)
+    for y in (2.0, 16.8):
+        tap(cell, NMOS, -HALF - 0.4, HALF + 0.4, y)
+
+    # ------------------------------------------------------
+    # degeneration, across the axis
+    # ------------------------------------------------------
+    resistor = Resistor(1, 14)
+    heads = {}
+    for name, y in (("xrb", 31.0), ("xra", 33.2)):
+        cell.insert(db.DCellInstArray(resistor.cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(7.0, y))))
+        heads[name] = y + 0.5
+
+    # ------------------------------------------------------
+    # input and reference pairs, bias diode on the axis
+    # ------------------------------------------------------
+    pair = Mos(NMOS, 10, 0.5, 2)
+    at["xm3"], at["xm4"] = mirrored(cell, pair, 2.74, 37.4)
+    at["xm2"], at["xm1"] = mirrored(cell, pair, 5.2, 37.4)
+    at["xmb"] = Placed(cell, Mos(NMOS, 2, 4, 1, tied="even"), -2.34, 37.4)
+    tap(cell, NMOS, -7.6, 7.6, 37.4)
+
+    # loads, standing at the outer edges
+    load = Resistor(1, 13.5)
+    for sign in (-1, 1):
+        cell.insert(db.DCellInstArray(load.cell.cell_index(), db.DTrans(db.DVector(sign * 10.0 - 0.5, 30.0))))
+    load_low, load_high = 30.0 + load.heads[0][1], 30.0 + load.heads[1][1]
+
+    def preamp(sign):
+        side = (lambda name_left, name_right: at[name_left] if sign < 0 else at[name_right])
+        tail_b, tail_a = side("xt3", "xt4"), side("xt2", "xt1")
+        source_pair, ref_pair = side("xm2", "xm1"), side("xm3", "xm4")
+
+        # sb1 / sb2: tail, reference pair's sources, xrb
+        connect(cell, sign * 3.2, [tail_b.pin("odd"), ref_pair.pin("even"), (heads["xrb"], [sign * 7.28])])
+        # sa2 / sa1: tail, input pair's sources, xra
+        connect(cell, sign * 5.35, [tail_a.pin("odd"), source_pair.pin("even"), (heads["xra"], [sign * 7.28])])
+        # ib to both tails
+        connect(cell, sign * 6.0, [tail_b.pin("gate"), tail_a.pin("gate")])
+        # op / on: drains, load head, up to the StrongARM
+        y_drain, xs = source_pair.pin("odd")
+        hwire(cell, "m2", y_drain, min(xs + ref_pair.pin("odd")[1]), max(xs + ref_pair.pin("odd")[1]))
+        at["op" if sign < 0 else "on"] = [(y_drain, ref_pair.pin("odd")[1]), (load_high, [sign * 10.0])]
+
+    both(preamp)
+
+    # bias diode: gate and drain
+    connect(cell, 2.19, [at["xmb"].pin("odd"), at["xmb"].pin("gate")])
+
+    cluster(cell, at)
+    edges(cell, at)
+    return cell, at
+
+
+def cross(cell, a, b, ya, yb):
+    """Two nets crossing the axis on Metal4: a from its vertical at a[0] to a column at a[1],
+    at height ya, and b likewise at yb."""
+    for (x0, x1), y in ((a, ya), (b, yb)):
+        stack(cell, x0, y, "m3", "m4")
+        stack(cell, x1, y, "m3", "m4")
+        hwire(cell, "m4", y, x0, x1)
+
+
+def cluster(cell, at):
+    ys = {"c1": 47.5, "c2": 52.3, "c3": 57.6, "c4": 62.6, "c5": 67.5, "r1": 72.4, "r2": 77.3}
+    edge = HALF + 0.4
+
+    # ------------------------------------------------------
+    # StrongARM input stack, ns in one diffusion
+    # ------------------------------------------------------
+    y = ys["c1"]
+    at["xs1"], at["xs2"] = mirrored(cell, Mos(NMOS, 8, 0.3, 4), 0.87, y)
+    at["xs0"] = Placed(cell, Mos(NMOS, 8, 0.13, 4, tied="odd"), -1.17, y)
+    tap(cell, NMOS, -edge, edge, y)
+    hwire(cell, "m2", at["xs1"].pin("even")[0], at["xs1"].pin("even")[1][0], at["xs2"].pin("even")[1][-1])
+
+    # ------------------------------------------------------
+    # cross-coupled NMOS, detector and buffer NMOS
+    # ------------------------------------------------------
+    y = ys["c2"]
+    at["xs3"], at["xs4"] = mirrored(cell, Mos(NMOS, 4, 0.2, 2), 0.3, y)
+    at["xi1"], at["xi3"] = mirrored(cell, Mos(NMOS, 2, 0.13, 1, tied="even"), 5.09, y)
+    at["xd1"], at["xd3"] = mirrored(cell, Mos(NMOS, 3, 0.13, 2, tied="even"), 6.68, y)
+    tap(cell, NMOS, -edge, edge, y)
+
+    # ------------------------------------------------------
+    # StrongARM PMOS, precharge, detector and buffer PMOS, reset switch
+    # ------------------------------------------------------
+    y = ys["c3"]
+    at["xs5"], at["xs6"] = mirrored(cell, Mos(PMOS, 4, 0.2, 2, tied="even"), 1.0, y)
+    at["xs7"], at["xs8"] = mirrored(cell, Mos(PMOS, 1, 0.13, 1, tied="even"), 2.76, y)
+    at["xs9"], at["xs10"] = mirrored(cell, Mos(PMOS, 1, 0.13, 1, tied="even"), 3.87, y)
+    at["xi2"], at["xi4"] = mirrored(cell, Mos(PMOS, 4, 0.13, 2, tied="even"), 4.98, y)
+    at["xd2"], at["xd4"] = mirrored(cell, Mos(PMOS, 0.9, 0.5, 1, tied="even"), 6.82, y)
+    at["xsw"] = Placed(cell, Mos(PMOS, 2, 0.13, 1), -0.405, y)
+    pmos_row(cell, -edge, edge, y, 2, [at[n] for n in ("xs5", "xs6", "xs7", "xs8", "xs9", "xs10", "xi2", "xi4", "xd2", "xd4", "xsw")])
+
+    # ------------------------------------------------------
+    # reset NMOS, SR latch NMOS, latch buffer NMOS
+    # ------------------------------------------------------
+    y = ys["c4"]
+    at["xd5"], at["xd6"] = mirrored(cell, Mos(NMOS, 2, 0.13, 1, tied="even"), 0.4, y)
+    at["xl6"], at["xl2"] = mirrored(cell, Mos(NMOS, 1, 0.13, 1, tied="even"), 1.6, y)
+    at["xl5"], at["xl1"] = mirrored(cell, Mos(NMOS, 3, 0.13, 2, tied="even"), 2.8, y)
+    at["xo1"], at["xo3"] = mirrored(cell, Mos(NMOS, 2, 0.13, 1, tied="even"), 4.5, y)
+    tap(cell, NMOS, -edge, edge, y)
+
+    # ------------------------------------------------------
+    # reset pull-up on the axis, SR latch PMOS in one diffusion, latch buffer PMOS
+    # ------------------------------------------------------
+    y = ys["c5"]
+    at["xd8"] = Placed(cell, Mos(PMOS, 3, 0.13, 2, tied="odd"), -1.17, y)
+    at["xd7"] = Placed(cell, Mos(PMOS, 3, 0.13, 2), -0.15, y)
+    at["xl8"], at["xl4"] = mirrored(cell, Mos(PMOS, 8, 0.13, 4, tied="odd"), 1.5, y)
+    at["xl7"], at["xl3"] = mirrored(cell, Mos(PMOS, 8, 0.13, 4), 3.54, y)
+    at["xo2"], at["xo4"] = mirrored(cell, Mos(PMOS, 4, 0.13, 2, tied="even"), 6.2, y)
+    pmos_row(cell, -edge, edge, y, 2, [at[n] for n in ("xd8", "xd7", "xl8", "xl4", "xl7", "xl3", "xo2", "xo4")])
+
+    # ------------------------------------------------------
+    # retiming latch NMOS, rb in one diffusion, keepers
+    # ------------------------------------------------------
+    y = ys["r1"]
+    at["xr3"], at["xr13"] = mirrored(cell, Mos(NMOS, 8, 0.13, 4), 0.4, y)
+    at["xr4"], at["xr14"] = mirrored(cell, Mos(NMOS, 8, 0.13, 4, tied="odd"), 2.44, y)
+    at["xr5"], at["xr15"] = mirrored(cell, Mos(NMOS, 0.3, 0.13, 1, tied="even"), 9.19, y)
+    at["xr7"], at["xr17"] = mirrored(cell, Mos(NMOS, 0.3, 0.13, 1), 10.49, y)
+    at["xr8"], at["xr18"] = mirrored(cell, Mos(NMOS, 0.3, 0.13, 1, tied="even"), 11.59, y)
+    tap(cell, NMOS, -edge, edge, y)
+
+    # ------------------------------------------------------
+    # retiming latch PMOS, ra in one diffusion, keepers
+    # ------------------------------------------------------
+    y = ys["r2"]
+    at["xr2"], at["xr12"] = mirrored(cell, Mos(PMOS, 16, 0.13, 8), 0.4, y)
+    at["xr1"], at["xr11"] = mirrored(cell, Mos(PMOS, 16, 0.13, 8, tied="odd"), 4.48, y)
+    at["xr6"], at["xr16"] = mirrored(cell, Mos(PMOS, 0.3, 0.13, 1, tied="even"), 9.19, y)
+    at["xr9"], at["xr19"] = mirrored(cell, Mos(PMOS, 0.3, 0.13, 1), 10.49, y)
+    at["xr10"], at["xr20"] = mirrored(cell, Mos(PMOS, 0.3, 0.13, 1, tied="even"), 11.59, y)
+    pmos_row(cell, -edge, edge, y, 2, [at[n] for n in ("xr2", "xr12", "xr1", "xr11", "xr6", "xr16", "xr9", "xr19", "xr10", "xr20")])
+
+    wiring(cell, at, ys)
+
+
+def wiring(cell, at, ys):
+    d = at
+
+    def half(sign):
+        s = sign
+        left = sign < 0
+        pick = (lambda a, b: d[a] if left else d[b])
+        xs1, xs3, xs5, xs7, xs9 = pick("xs1", "xs2"), pick("xs3", "xs4"), pick("xs5", "xs6"), pick("xs7", "xs8"), pick("xs9", "xs10")
+        xi1, xi2, xd1, xd2 = pick("xi1", "xi3"), pick("xi2", "xi4"), pick("xd1", "xd3"), pick("xd2", "xd4")
+        xd5, xl6, xl5, xo1 = pick("xd5", "xd6"), pick("xl6", "xl2"), pick("xl5", "xl1"), pick("xo1", "xo3")
+        xl8, xl7, xo2 = pick("xl8", "xl4"), pick("xl7", "xl3"), pick("xo2", "xo4")
+        xr3, xr4, xr5, xr6 = pick("xr3", "xr13"), pick("xr4", "xr14"), pick("xr5", "xr15"), pick("xr6", "xr16")
+        xr7, xr8, xr9, xr10 = pick("xr7", "xr17"), pick("xr8", "xr18"), pick("xr9", "xr19"), pick("xr10", "xr20")
+        xr2, xr1 = pick("xr2", "xr12"), pick("xr1", "xr11")
+
+        # op / on: pairs, load, StrongARM gate, and on Metal4 to the reset switch
+        op = d["op" if left else "on"]
+        connect(cell, s * 3.77, op + [xs1.pin("gate")])
+        level = 56.68 if left else 57.1
+        vwire(cell, "m3", s * 3.77, xs1.pin("gate")[0], level)
+        stack(cell, s * 3.77, level, "m3", "m4")
+        hwire(cell, "m4", level, s * 3.77, s * 0.7)
+        stack(cell, s * 0.7, level, "m2", "m4")
+        hwire(cell, "m2", level, s * 0.7, s * 0.255)
+
+        # x1 / x2: input stack to the cross-coupled pair and the precharge
+        connect(cell, s * 1.70, [xs1.pin("odd"), xs3.pin("even")])
+        connect(cell, s * 4.5, [xs1.pin("odd"), xs9.pin("odd")])
+
+        # sn / sp, and the partner's gates, crossed below
+        connect(cell, s * 2.4, [xs3.pin("odd"), xs5.pin("odd"), xs7.pin("odd")])
+        connect(cell, s * 6.4, [(xi1.pin("gate")[0], xi1.pin("gate")[1] + [s * 2.4]), xd1.pin("gate"), xd2.pin("gate"), xi2.pin("gate")])
+        stack(cell, s * 2.4, xi1.pin("gate")[0], "m2", "m3")
+        connect(cell, s * 1.73, [xs3.pin("gate"), xs5.pin("gate")])
+
+        # precharge clock
+        y, xs = xs7.pin("gate")
+        hwire(cell, "m2", y, xs9.pin("gate")[1][0], xs[0])
+        stack(cell, s * 3.72, y, "m2", "m4")
+
+        # bn / bp
+        connect(cell, s * 5.1, [xi1.pin("odd"), xi2.pin("odd"), xl5.pin("gate"), xl7.pin("gate")])
+
+        # dn / dp to the reset NMOS on Metal4, on up to the series pull-up
+        connect(cell, s * 7.8, [xd1.pin("odd"), xd2.pin("odd")])
+        y = xd5.pin("gate")[0]
+        vwire(cell, "m3", s * 7.8, xd2.pin("odd")[0], y)
+        stack(cell, s * 7.8, y, "m3", "m4")
+        hwire(cell, "m4", y, s * 7.8, s * 1.0)
+        stack(cell, s * 1.0, y, "m2", "m4")
+        hwire(cell, "m2", y, xd5.pin("gate")[1][0], s * 1.0)
+
+        # srqb / srq, and the partner's gates
+        connect(cell, s * 3.9, [xl5.pin("odd"), xl6.pin("odd"), xl7.pin("odd"),
+                                (xo1.pin("gate")[0], xo1.pin("gate")[1] + [s * 6.86])])
+        connect(cell, s * 6.86, [(xo1.pin("gate")[0], [s * 6.86]), xo2.pin("gate")])
+        connect(cell, s * 2.3, [xl6.pin("gate"), xl8.pin("gate")])
+
+        # lb / la in one diffusion, sa / sb
+        join(cell, "even", xl7, xl8)
+        connect(cell, s * 7.3, [xo1.pin("odd"), xo2.pin("odd"), xr4.pin("gate"), xr1.pin("gate")])
+
+        # retiming latch: rb, ra, qb / q
+        join(cell, "even", xr4, xr3)
+        join(cell, "even", xr1, xr2)
+        connect(cell, s * 1.3, [xr3.pin("odd"), xr2.pin("odd")])
+
+        # keepers: qb to the inverter's gates and the clocked drains, ka back
+        connect(cell, s * 9.595, [xr5.pin("gate"), xr6.pin("gate")])
+        connect(cell, s * 10.2, [xr7.pin("odd"), xr9.pin("odd")])
+        for x in (1.3, 9.595, 10.2):
+            stack(cell, s * x, 74.2, "m3", "m4")
+        hwire(cell, "m4", 74.2, s * 1.3, s * 10.2)
+        connect(cell, s * 8.9, [xr5.pin("odd"), xr6.pin("odd")])
+        connect(cell, s * 11.995, [xr8.pin("gate"), xr10.pin("gate")])
+        for x in (8.9, 11.995):
+            stack(cell, s * x, 75.3, "m3", "m4")
+        hwire(cell, "m4", 75.3, s * 8.9, s * 11.995)
+        connect(cell, s * 11.45, [xr7.pin("even"), xr8.pin("odd")])
+        connect(cell, s * 11.45, [xr9.pin("even"), xr10.pin("odd")])
+
+        # keeper clocks straight to their Metal4 lines
+        for device in (xr7, xr9):
+            y, xs = gate_bar(cell, device)
+            stack(cell, xs[0], y, "m2", "m4")
+
+    both(half)
+
+    # shared nets on the axis
+    hwire(cell, "m2", d["xd5"].pin("odd")[0], d["xd5"].pin("odd")[1][0], d["xd6"].pin("odd")[1][0])
+    rstg = [d["xsw"].pin("gate"), d["xd5"].pin("odd"), (d["xd7"].pin("odd")[0], d["xd7"].pin("odd")[1])]
+    connect(cell, 0.0, rstg)
+    join(cell, "even", d["xd8"], d["xd7"])
+    join(cell, "gate", d["xr3"], d["xr13"])
+    join(cell, "gate", d["xr2"], d["xr12"])
+
+    # the series pull-up's gates: dn on Metal4 to xd7, dp to xd8
+    y7, y8 = d["xd7"].pin("gate")[0], 68.6
+    vwire(cell, "m3", -7.8, d["xd5"].pin("gate")[0], y7)
+    stack(cell, -7.8, y7, "m3", "m4")
+    hwire(cell, "m4", y7, -7.8, d["xd7"].pin("gate")[1][0])
+    stack(cell, d["xd7"].pin("gate")[1][0], y7, "m2", "m4")
+    hwire(cell, "m2", y7, d["xd7"].pin("gate")[1][0] - 0.05, d["xd7"].pin("gate")[1][0] + 0.3)
+    vwire(cell, "m3", 7.8, d["xd6"].pin("gate")[0], y8)
+    stack(cell, 7.8, y8, "m3", "m4")
+    hwire(cell, "m4", y8, 7.8, d["xd8"].pin("gate")[1][0])
+    stack(cell, d["xd8"].pin("gate")[1][0], y8, "m3", "m4")
+    vwire(cell, "m3", d["xd8"].pin("gate")[1][0], y8, y7)
+    stack(cell, d["xd8"].pin("gate")[1][0], y7, "m2", "m3")
+    hwire(cell, "m2", y7, d["xd8"].pin("gate")[1][0] - 0.3, d["xd8"].pin("gate")[1][0] + 0.05)
+
+    # cross-coupled gates: sp to the left column, sn to the right one
+    cross(cell, (2.4, -1.73), (-2.4, 1.73), 55.3, 56.1)
+    cross(cell, (3.9, -2.3), (-3.9, 2.3), 65.5, 66.2)
+
+    # clocks onto their Metal4 lines, which run across every slice
+    hwire(cell, "m2", d["xs0"].pin("gate")[0], -0.3, 0.3)
+    for y in (d["xs0"].pin("gate")[0], d["xr3"].pin("gate")[0], d["xr2"].pin("gate")[0]):
+        stack(cell, 0.0, y, "m2", "m4")
+    for name in ("xs0", "xs7", "xr3", "xr2", "xr7", "xr9"):
+        y = d[name].pin("gate")[0]
+        hwire(cell, "m4", y, -HALF + 0.145, HALF - 0.145)
+
+    # each clock's two lines joined on Metal5, where the buffer's feed lands
+    for x, names in ((CLOCK_X["clki"], ("xs0", "xs7")), (CLOCK_X["clkbi"], ("xr3", "xr9")), (CLOCK_X["clkr"], ("xr7", "xr2"))):
+        ys = [d[name].pin("gate")[0] for name in names]
+        for y in ys:
+            stack(cell, x, y, "m4", "m5")
+        vwire(cell, "m5", x, min(ys), TOP)
+
+
+# slice ports: (net, layer, x, y) of each, for the core's wiring and the slice's own LVS
+REF_Y, INPUT_Y, IB_Y = 41.6, 43.3, 29.13
+CLOCK_X = {"clki": 0.0, "clkbi": 0.6, "clkr": -0.6}
+REF_X = 8.5
+TOP = 81.5
+
+
+def edges(cell, at):
+    ports = []
+
+    def inputs(sign):
+        left = sign < 0
+        signal, reference = (at["xm2"], at["xm3"]) if left else (at["xm1"], at["xm4"])
+
+        # inn / inp out to the slice's edge on Metal4
+        y, xs = gate_bar(cell, signal)
+        stack(cell, xs[0], y, "m2", "m3")
+        vwire(cell, "m3", xs[0], y, INPUT_Y)
+        stack(cell, xs[0], INPUT_Y, "m3", "m4")
+        hwire(cell, "m4", INPUT_Y, xs[0], sign * HALF)
+        ports.append(("inn" if left else "inp", "m4", sign * (HALF - 0.3), INPUT_Y))
+
+        # refp / refn down to the ladder on Metal5
+        y, xs = gate_bar(cell, reference, [sign * 4.6])
+        stack(cell, sign * 4.6, y, "m2", "m3")
+        vwire(cell, "m3", sign * 4.6, y, REF_Y)
+        stack(cell, sign * 4.6, REF_Y, "m3", "m4")
+        hwire(cell, "m4", REF_Y, sign * 4.6, sign * REF_X)
+        stack(cell, sign * REF_X, REF_Y, "m4", "m5")
+        vwire(cell, "m5", sign * REF_X, 0.0, REF_Y)
+        ports.append(("refp" if left else "refn", "m5", sign * REF_X, 0.3))
+
+        # ib: tails and bias diode on one Metal4 line
+        stack(cell, sign * 6.0, IB_Y, "m3", "m4")
+
+        # supplies: vss at the slice's edge, shared with the neighbour, vdd inside it
+        rect(cell, "m3", sign * (HALF - 0.4), 0.0, sign * (HALF + 0.4), TOP)
+        rect(cell, "m3", sign * (HALF - 1.1), 0.0, sign * (HALF - 0.7), TOP)
+        for y in (2.0, 16.8, 47.5, 52.3, 62.6, 72.4):
+            stack(cell, sign * HALF, y - 1.52, "m1", "m3")
+        for y in (57.6, 67.5, 77.3):
+            stack(cell, sign * (HALF - 0.9), y - 1.52, "m1", "m3")
+        stack(cell, sign * 7.4, 37.4 - 1.52, "m1", "m2")
+        hwire(cell, "m2", 37.4 - 1.52, sign * 7.4, sign * HALF)
+        stack(cell, sign * HALF, 37.4 - 1.52, "m2", "m3")
+        low = 30.0 + Resistor(1, 13.5).heads[0][1]
+        hwire(cell, "m2", low, sign * 10.0, sign * (HALF - 0.9))
+        stack(cell, sign * (HALF - 0.9), low, "m2", "m3")
+
+        # qb / q up through the retiming latch
+        vwire(cell, "m3", sign * 1.3, at["xr3"].pin("odd")[0], TOP)
+        ports.append(("qb" if left else "q", "m3", sign * 1.3, TOP - 0.3))
+
+    both(inputs)
+    vwire(cell, "m3", 2.19, IB_Y, at["xmb"].pin("odd")[0])
+    stack(cell, 2.19, IB_Y, "m3", "m4")
+    hwire(cell, "m4", IB_Y, -HALF + 0.145, HALF - 0.145)
+    ports += [("ib", "m4", 0.0, IB_Y), ("vss", "m3", -HALF, 1.0), ("vdd", "m3", -HALF + 0.8, 1.0),
+              ("clk", "m4", 0.0, 49.83), ("clkb", "m4", 0.0, 74.73), ("clkr", "m4", 0.0, 79.63)]
+    at["ports"] = ports
+
+
+
+# ==========================================================
+# DAC2 unit above each slice
+# ==========================================================
+# The slice's d lines turn out on Metal4 to columns 9.8 um from its axis, which carry
+# them past the switches' gates to the core's top edge. The middle slice's switch rows
+# also hold the clock buffer.
+SWITCH_Y = (84.0, 91.0)           # NMOS and PMOS switch rows
+CAP_Y = 97.0                      # bottom of each MIM
+D_X, PLATE_X, CAP_X = 9.8, 8.9, 6.75
+VREFN_Y, VREFP_Y, TURN_Y = 82.9, 91.5, 82.3
+CORE_TOP = 106.3
+CMIM = 8.05
+
+
+def capacitor():
+    if "cmim" not in cells:
+        cells["cmim"] = pcell("cmim", {"w": f"{CMIM:g}u", "l": f"{CMIM:g}u"})
+    return cells["cmim"]
+
+
+def unit_cell():
+    cell = layout.create_cell("dac_unit")
+    low, high = SWITCH_Y
+    nmos = Mos(NMOS, 1.5, 0.13, 1)
+    pmos = Mos(PMOS, 3, 0.13, 2)
+    switches = {}
+    for sign in (-1, 1):
+        switches[sign] = (Placed(cell, nmos, sign * D_X - 0.405 if sign < 0 else D_X - 0.405, low, flip=sign > 0),
+                          Placed(cell, pmos, sign * D_X - 0.66, high, flip=sign > 0))
+    tap(cell, NMOS, -HALF - 0.4, HALF + 0.4, low)
+    pmos_row(cell, -HALF - 0.4, HALF + 0.4, high, 4, [p for pair in switches.values() for p in pair[1:]])
+
+    for sign, (n, p) in switches.items():
+        # d from the retiming latch, out to its column
+        vwire(cell, "m3", sign * 1.3, TOP - 0.5, TURN_Y)
+        stack(cell, sign * 1.3, TURN_Y, "m3", "m4")
+        hwire(cell, "m4", TURN_Y, sign * 1.3, sign * D_X)
+        stack(cell, sign * D_X, TURN_Y, "m3", "m4")
+        connect(cell, sign * D_X, [(TURN_Y, [sign * D_X]), n.pin("gate"), p.pin("gate")])
+        vwire(cell, "m3", sign * D_X, TURN_Y, CORE_TOP)
+
+        # bottom plate
+        connect(cell, sign * PLATE_X, [n.pin("odd"), p.pin("odd")])
+        vwire(cell, "m3", sign * PLATE_X, n.pin("odd")[0], CAP_Y + 0.5)
+        stack(cell, sign * PLATE_X, CAP_Y + 0.5, "m3", "m5")
+
+        # references
+        y, xs = n.pin("even")
+        hwire(cell, "m2", y, xs[0], sign * 10.5)
+        stack(cell, sign * 10.5, y, "m2", "m4")
+        rect(cell, "m4", sign * 10.5 - 0.19, VREFN_Y - 0.1, sign * 10.5 + 0.19, y + 0.19)
+        y, xs = strip_bar(cell, p, "even")
+        x = xs[0] if sign < 0 else xs[-1]
+        stack(cell, x, y, "m2", "m3")
+        vwire(cell, "m3", x, y, VREFP_Y)
+        stack(cell, x, VREFP_Y, "m3", "m4")
+
+        # the unit capacitor
+        cell.insert(db.DCellInstArray(capacitor().cell_index(), db.DTrans(db.DVector(sign * CAP_X - CMIM / 2, CAP_Y))))
+
+    hwire(cell, "m4", VREFN_Y, -HALF + 0.145, HALF - 0.145)
+    hwire(cell, "m4", VREFP_Y, -HALF + 0.145, HALF - 0.145)
+
+    # supplies up from the slice's straps
+    for sign in (-1, 1):
+        rect(cell, "m3", sign * (HALF - 0.4), TOP - 0.5, sign * (HALF + 0.4), SWITCH_Y[0])
+        stack(cell, sign * HALF, low - 1.52, "m1", "m3")
+        rect(cell, "m3", sign * (HALF - 1.1), TOP - 0.5, sign * (HALF - 0.7), high)
+        stack(cell, sign * (HALF - 0.9), high - 1.52, "m1", "m3")
+    return cell
+
+
+# ==========================================================
+# clock buffer, in the middle slice's switch rows
+# ==========================================================
+def clock_buffer(cell):
+    low, high = SWITCH_Y
+    xb1 = Placed(cell, Mos(NMOS, 16, 0.13, 4, tied="even"), -4.62, low)
+    xb3 = Placed(cell, Mos(NMOS, 24, 0.13, 6, tied="even"), -1.68, low)
+    xb5 = Placed(cell, Mos(NMOS, 16, 0.13, 4, tied="even"), 2.28, low)
+    xb2 = Placed(cell, Mos(PMOS, 32, 0.13, 8, tied="even"), -8.19, high)
+    xb4 = Placed(cell, Mos(PMOS, 48, 0.13, 12, tied="even"), -3.21, high)
+    xb6 = Placed(cell, Mos(PMOS, 32, 0.13, 8, tied="even"), 3.81, high)
+
+    # clk in, up to the core's top edge
+    connect(cell, -5.0, [xb1.pin("gate"), xb2.pin("gate")])
+    vwire(cell, "m3", -5.0, xb2.pin("gate")[0], CORE_TOP)
+
+    # clkbi: drains, the next stages' gates, down to the latches
+    connect(cell, -4.2, [xb1.pin("odd"), xb2.pin("odd")])
+    join(cell, "gate", xb3, xb5)
+    join(cell, "gate", xb4, xb6)
+    connect(cell, 1.7, [xb3.pin("gate"), xb4.pin("gate")])
+    for x in (-4.2, 1.7):
+        stack(cell, x, 89.5, "m3", "m4")
+    hwire(cell, "m4", 89.5, -4.2, 1.7)
+
+    # clki and clkr
+    join(cell, "odd", xb3)
+    join(cell, "odd", xb4)
+    for y in (xb3.pin("odd")[0], xb4.pin("odd")[0]):
+        stack(cell, 0.0, y, "m2", "m5")
+    connect(cell, 4.2, [xb5.pin("odd"), xb6.pin("odd")])
+    stack(cell, 4.2, 84.5, "m3", "m4")
+    hwire(cell, "m4", 84.5, 4.2, 0.6)
+    return {"clki": (0.0, xb4.pin("odd")[0]), "clkbi": (-0.6, 89.5), "clkr": (0.6, 84.5)}
+
+
+# ==========================================================
+# threshold ladder, beside the slices
+# ==========================================================
+LADDER_X, LADDER_PITCH = 46.5, 2.0
+
+
+def ladder_cell():
     cell = layout.create_cell("ladder")
-    count = len(names) + 2
-    shift = 2.0 - high[3]
-    for n in range(count):
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(0.6 + n * pitch, shift))))
+    segment = Resistor(1, 7.4)
+    head = segment.l / 2 + 0.28
+    rows = 14
+    for k in range(rows):
+        y = 1.0 + k * LADDER_PITCH
+        cell.insert(db.DCellInstArray(segment.cell.cell_index(),
+                                      db.DTrans(db.DTrans.R90, db.DVector(LADDER_X + segment.l / 2, y))))
+    centre = lambda k: 1.0 + k * LADDER_PITCH + 0.5
+    left, right = LADDER_X - head, LADDER_X + head
 
-    def head(n, top, x0=None, x1=None):
-        box = high if top else low
-        rect(cell, "m1", 0.6 + n * pitch + box[0] if x0 is None else x0, box[1] + shift,
-             0.6 + n * pitch + box[2] if x1 is None else x1, box[3] + shift)
+    # series joints, node k after segment k: right for odd k, left for even
+    for k in range(1, 12):
+        x = right if k % 2 else left
+        rect(cell, "m2", x - 0.15, centre(k), x + 0.15, centre(k + 1))
 
-    # series joints, alternately at the top and the bottom
-    for n in range(1, len(names)):
-        head(n, n % 2, x1=0.6 + (n + 1) * pitch + (high if n % 2 else low)[2])
-
-    # dummies, both ends on the segment beside them
-    for dummy, neighbour in ((0, 1), (count - 1, count - 2)):
-        edge = 0.6 + dummy * pitch + (-0.5 if dummy == 0 else w + 0.2)
-        rect(cell, "m1", edge, low[1] + shift, edge + 0.3, high[3] + shift)
-        head(dummy, True, x0=min(edge, 0.6 + dummy * pitch), x1=max(edge + 0.3, 0.6 + dummy * pitch + w))
-        reach = sorted((0.6 + dummy * pitch + low[0], 0.6 + neighbour * pitch + low[2], edge, edge + 0.3))
-        head(dummy, False, x0=reach[0], x1=reach[-1])
-
-    # tap pins, node n after segment n
-    taps = {}
-    for n, name in enumerate(names):
-        a, b, _ = LADDER[name][0]
-        taps.setdefault(a, n)
-        taps[b] = n + 1
-    pins = []
-    span = 0.6 + count * pitch + 0.6
-    for net in ("vrefn", "t5", "t6", "t7", "vrefp"):
-        node = taps[net]
-        if 0 < node < len(names):
-            x, top = 0.6 + node * pitch + w / 2 + pitch / 2, node % 2 == 1
-        else:
-            x, top = 0.6 + max(node, 1) * pitch + w / 2, False
-        box = high if top else low
-        y = (box[1] + box[3]) / 2 + shift
-        via(cell, "v1", x, y)
-        pins.append((net, y, x - 1.8, x + 1.8, 1))
-    return Device("ladder", cell, span, low[1] + shift - 0.5, high[3] + shift + 0.5, pins, "ladder")
+    # dummies, both ends on their neighbour's end
+    for dummy, neighbour in ((0, 1), (13, 12)):
+        rect(cell, "m2", left - 0.15, min(centre(dummy), centre(neighbour)), left + 0.15, max(centre(dummy), centre(neighbour)))
+        rect(cell, "m2", left, centre(dummy) - 0.15, right, centre(dummy) + 0.15)
+    taps = {"vrefn": (left, centre(1)), "t5": (right, centre(5)), "t6": (left, centre(6)), "t7": (right, centre(7)),
+            "vrefp": (left, centre(12))}
+    return cell, taps
 
 
-class Zone:
-    """Room in a row for the exit columns of some nets; clear keeps that many free columns
-    on each side of every exit."""
-
-    def __init__(self, *nets, clear=0):
-        self.nets, self.kind, self.name, self.pins, self.clear = nets, "zone", "zone", [], clear
-        self.width, self.low, self.high = (2 + 2 * clear) * len(nets) * PITCH + 1.2, 0, 0
+# ==========================================================
+# quantizer core
+# ==========================================================
+SLICES = (("xc2", -2 * HALF, False), ("xc1", 0.0, True), ("xc0", 2 * HALF, False))
+PORT_LAYER = {"m3": 30, "m4": 50, "m5": 67}
 
 
-CAP_TAB = 9.8           # TopVia1 centre above a cap's origin
-
-
-def capacitor(name):
-    """A cap_cmim unit, its Metal5 plate at the origin. name None: a dummy, its plates joined."""
-    if "cmim" not in cache:
-        size = DAC["xcp2"][2]
-        cache["cmim"] = pcell("cmim", {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u"})
-    device = cache["cmim"]
-    cell = layout.create_cell(name or "cap_dummy")
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(0.6, 0.6))))
-    plate = device.dbbox().moved(0.6, 0.6)
-    cap = Device(name, cell, plate.width(), 0, CAP_TAB + 0.8, [], "cap")
-    cap.plate = plate
-    if name is None:
-        tab(cell, 6.0)
-        rect(cell, "m5", 6.0 - 0.31, plate.top - 0.1, 6.0 + 0.31, CAP_TAB + 0.31)
-    return cap
-
-
-def tab(cell, x):
-    """TopMetal1 from the top plate to a TopVia1 and its Metal5 pad."""
-    rect(cell, "tm1", x - 0.82, 6.0, x + 0.82, CAP_TAB + 0.21 + 0.42)
-    via(cell, "tv1", x, CAP_TAB, 0.42)
-    rect(cell, "m5", x - 0.31, CAP_TAB - 0.31, x + 0.31, CAP_TAB + 0.31)
-
-
-# ----------------------------------------------------------
-# blocks: rows below and above a channel of Metal4 tracks
-# ----------------------------------------------------------
-# Shared tracks at the bottom and top of a channel; None is an empty track that spaces its
-# neighbours. Quiet nets lie between vss and a vss shield, logic above it. The lower stack
-# carries the analog nets, the upper one the clocks.
-ANALOG = ([("vss", 3), ("ib", 1), (None, 2), ("yp", 1), (None, 2), ("yn", 1), (None, 1)], [(None, 1), ("vdd", 3)])
-CLOCK_NETS = sorted(set(COMMON.values()) - {"vdd", "vss", "yp", "yn", "ib"})
-CLOCKS = ([("vss", 3)], [(None, 1)] + [track for net in CLOCK_NETS for track in ((net, 1), (None, 1))] + [("vdd", 3)])
-PAIRS = [("op", "on"), ("sn", "sp"), ("x1", "x2"), ("dn", "dp"), ("bn", "bp"), ("srq", "srqb"), ("la", "lb"),
-         ("sa1", "sa2"), ("sb1", "sb2"), ("yp", "yn"), ("refp", "refn"), ("sa", "sb"), ("ra", "rc"), ("rb", "rd"),
-         ("ka", "kb"), ("fa", "fb"), ("ga", "gb"), ("q", "qb")]
-PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
-SWAP = PARTNER
-# Fast StrongARM and latch nets keep an empty track on each side, against coupling. So do
-# the d lines: side by side, d2 and d1 coupled by 52 fF, which made each edge's delay
-# depend on whether its neighbour switched with it.
-FAST = {"sn", "sp", "srq", "srqb", "bn", "bp", "dn", "dp", "rstg", "d2", "d1", "d0", "d2b", "d1b", "d0b"}
-QUIET = {"ib", "yp", "yn", "refp", "refn", "op", "on", "sa1", "sa2", "sb1", "sb2", "t5", "t6", "t7", "vrefp", "vrefn"}
-
-
-class Block:
-    """Rows of devices below (stubs up on Metal5) and above (stubs down on Metal3) a track channel."""
-
-    def __init__(self, name, below, above, shared, exits=(), axis=(), right=()):
-        self.name, self.exits, self.axis, self.right = name, list(exits), set(axis), set(right)
-        self.low, self.high = shared
-        self.shielded = True
-        self.cell = layout.create_cell(name)
-        self.pins, self.rows = [], []
-        for side, rows in (("low", below), ("high", above)):
-            for row in rows:
-                self.rows.append((side, self.slots(row)))
-        self.need = max(x + slot for _, placed in self.rows for _, x, slot, _ in placed) + MARGIN
-
-    def finish(self, width, through=(), reserved=(), keep=()):
-        """Fix the width, keep `through` columns free for Metal5 from the block below,
-        `reserved` columns and their neighbours and the `keep` columns free on Metal3, route."""
-        self.width = snap(max(width, self.need))
-        for n in self.right:
-            side, placed = self.rows[n]
-            shift = snap(self.width - MARGIN - placed[-1][1] - placed[-1][2])
-            self.rows[n] = (side, [(i, x + shift, slot, origin + shift) for i, x, slot, origin in placed])
-        self.columns = [round(MARGIN + 0.3 + k * PITCH, 3) for k in range(int((self.width - 2 * MARGIN - 0.6) / PITCH) + 1)]
-        self.taken = {"m5": {round(c + k * PITCH, 3) for _, c in through for k in (-1, 0, 1)},
-                      "m3": {c for c in self.columns if any(abs(c - r) < PITCH + 0.05 for r in reserved)} | set(keep)}
-        self.through = through
-        self.allocate()
-        self.tracks()
-        return self
-
-    def slots(self, row):
-        x, placed = MARGIN, []
-        for item in row:
-            if isinstance(item, (int, float)):
-                x += item
-                continue
-            if item.kind == "mos":
-                alone = sum(other.kind == "mos" for other in row if not isinstance(other, (int, float))) == 1
-                slot = max(item.width + 0.6, (len(item.pins) + 2 * alone + getattr(item, "room", 0)) * PITCH + 0.8)
-            elif item.kind == "cap":
-                slot = 9.6
-            elif item.kind == "zone":
-                slot = item.width
-            else:
-                slot = item.width + 0.6
-            placed.append((item, snap(x), snap(slot), snap(x + (slot - item.width) / 2)))
-            x += slot
-        return placed
-
-    def runs(self, placed):
-        """Stretches of adjacent MOS slots, which share one tap."""
-        found, current = [], None
-        for item, x, slot, origin in placed:
-            if item.kind == "mos":
-                if current and abs(current[1] - x) < 1e-6:
-                    current[1] = x + slot
-                else:
-                    current = [x, x + slot, item]
-                    found.append(current)
-            else:
-                current = None
-        return found
-
-    def allocate(self):
-        requests = []
-        for index, (side, placed) in enumerate(self.rows):
-            layer = "m5" if side == "low" else "m3"
-            for item, x, slot, origin in placed:
-                if item.kind == "cap":
-                    self.cap_pins(item, origin, index)
-                    continue
-                for net, y, x0, x1, count in item.pins:
-                    left = x + 0.105 if x0 is None else origin + x0
-                    right = x + slot - 0.105 if x1 is None else origin + x1
-                    requests += [(right - left, layer, net, left, right, index, y, item)] * count
-            for x0, x1, item in self.runs(placed):
-                net = "vss" if item.polarity == "nmos" else "vdd"
-                count = 1 + int((x1 - x0) / 12)
-                requests += [(x1 - x0, layer, net, x0 + 0.2, x1 - 0.2, index, -1.52, None)] * count
-        centre = {}
-        for _, _, net, left, right, *_ in requests:
-            centre.setdefault(net, []).append((left + right) / 2)
-        centre = {net: sum(v) / len(v) for net, v in centre.items()}
-        zoned = {}
-        for side, placed in self.rows:
-            for item, x, slot, origin in placed:
-                if item.kind == "zone":
-                    for n, net in enumerate(item.nets):
-                        zoned[net] = self.choose("m5", x + 0.4, x + slot - 0.4, x, clear=item.clear)
-        for net in self.exits:
-            column = zoned.get(net) or self.choose("m5", 0, self.width, centre[net], clear=1)
-            self.pins.append((net, column, None, None, "exit", 0, 0, None))
-        for span, layer, net, left, right, index, y, item in sorted(requests, key=lambda r: r[0]):
-            column = self.choose(layer, left, right, centre[net], net=net)
-            self.pins.append((net, column, index, y, layer, left, right, item))
-
-    def cap_pins(self, cap, origin, index):
-        if not cap.name:
-            # dummies: both plates joined and tied to vss
-            cplate = min(self.columns, key=lambda c: abs(c - origin - 2.0))
-            self.taken["m5"].add(cplate)
-            self.pins.append(("vss", cplate, index, cap.plate.top - 0.3, "plate", 0, 0, cap))
-            return
-        top, bottom = DAC[cap.name][0][:2]
-        near = lambda x: min(self.columns, key=lambda c: abs(c - x))
-        ctab, cplate = near(origin + 6.0), near(origin + 2.0)
-        for c in (ctab, cplate):
-            self.taken["m5"].add(round(c, 3))
-        self.pins.append((top, ctab, index, CAP_TAB, "tab", 0, 0, cap))
-        self.pins.append((bottom, cplate, index, cap.plate.top - 0.3, "plate", 0, 0, cap))
-
-    def choose(self, layer, left, right, near, clear=0, net=None):
-        """The free column nearest `near`; clear keeps that many columns free on each side.
-        A net is kept off the columns next to its differential partner's where there is room."""
-        taken = self.taken[layer]
-        around = lambda c: [round(c + k * PITCH, 3) for k in range(-clear, clear + 1)]
-        free = [c for c in self.columns if left + 0.145 <= c <= right - 0.145 and not taken.intersection(around(c))]
-        partner = {round(c + k * PITCH, 3) for other, c, index, y, kind, *_ in self.pins
-                   if other == PARTNER.get(net) and kind == layer for k in (-1, 1)}
-        free = [c for c in free if c not in partner] or free
-        if not free:
-            raise ValueError(f"{self.name}: no free {layer} column in {left:.2f}..{right:.2f}")
-        column = min(free, key=lambda c: abs(c - near))
-        taken.update(around(column))
-        return column
-
-    def tracks(self):
-        """Shared nets on fixed tracks across the block, the others packed left edge first."""
-        columns = {}
-        for net, column, index, y, layer, *_ in self.pins:
-            columns.setdefault(net, []).append((column, index is not None and self.rows[index][0] == "low"))
-        for net, column in self.through:
-            if net in columns:
-                columns[net].append((column, True))
-        self.slot, self.span, slot = {}, {}, 0
-        for net, n in self.low:
-            if net:
-                self.slot[net] = slot + (n - 1) / 2
-            slot += n
-        base = slot
-        shared = {net for net, _ in self.low + self.high}
-        quiet = [net for net in columns if net in QUIET and net not in shared]
-        noisy = [net for net in columns if net not in QUIET and net not in shared]
-        count = self.pack(quiet, base, columns)
-        self.shield = base + count + 1
-        self.shield_column = self.choose("m5", 0, self.width, self.width / 2)
-        self.local = count + 3 + self.pack(noisy, base + count + 3, columns)
-
-    def pack(self, nets, start, columns):
-        """Left-edge packing from track `start`, nets mostly below the channel first."""
-        nets = sorted(nets, key=lambda net: (-sum(low for _, low in columns[net]) / len(columns[net]), min(c for c, _ in columns[net])))
-        used = []
-        for net in nets:
-            spread = [c for c, _ in columns[net]]
-            left, right = min(spread) - 0.145, max(spread) + 0.145
-            if right - left < 0.8:
-                left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
-            if net in self.axis:
-                right = self.width
-            partner = [(t, l, r) for t, l, r, other in used if other == PARTNER.get(net)]
-            track = 0
-            while any(abs(t - track) <= (net in FAST or other in FAST) and not (right + 0.25 < l or left > r + 0.25)
-                      for t, l, r, other in used) or \
-                    any(abs(t - track) == 1 and not (right < l or left > r) for t, l, r in partner):
-                track += 1
-            used.append((track, left, right, net))
-            self.slot[net], self.span[net] = start + track, (left, right)
-        return 1 + max((t for t, *_ in used), default=-1)
-
-    def draw(self, local):
-        """Draw with a channel of `local` packed tracks, the same in every block."""
-        slot = sum(n for _, n in self.low) + local
-        for net, n in self.high:
-            if net:
-                self.slot[net] = slot + (n - 1) / 2
-            slot += n
-        top_track = slot * PITCH
-        cell = self.cell
-        y_of = {}
-        ceiling = self.slot["vss"] * PITCH - 0.5 - 0.4
-        floor = top_track + 0.4
-        self.ybase = []
-        for index, (side, placed) in enumerate(self.rows):
-            if side == "low":
-                base = ceiling - max(item.high for item, *_ in placed)
-                ceiling = base + min(item.low for item, *_ in placed) - GAP
-            else:
-                base = floor + max(item.high for item, *_ in placed)
-                floor = base - min(item.low for item, *_ in placed) + GAP
-            self.ybase.append(base)
-            mirror = side == "high"
-            for item, x, slot, origin in placed:
-                if item.kind == "zone":
-                    continue
-                if item.kind == "cap":
-                    trans = db.DTrans(db.DVector(origin, base))
-                else:
-                    trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(origin, base))
-                cell.insert(db.DCellInstArray(item.cell.cell_index(), trans))
-            self.wells(placed, base, mirror)
-        self.top = floor
-        self.bottom = ceiling
-
-        def track_y(net):
-            return self.slot[net] * PITCH
-
-        # pins: bars, via stacks and stubs
-        bars = {}
-        for net, column, index, y, layer, left, right, item in self.pins:
-            if layer == "exit":
-                via(cell, "v4", column, track_y(net))
-                continue
-            side = self.rows[index][0]
-            base = self.ybase[index]
-            if layer in ("tab", "plate"):
-                if layer == "tab":
-                    tab(item.cell, column - self.origin_of(item))
-                bottom = base + y
-                rect(cell, "m5", column - 0.1, bottom, column + 0.1, track_y(net) + 0.145)
-                via(cell, "v4", column, track_y(net))
-                continue
-            pin_y = base - y if side == "high" else base + y
-            bars.setdefault((index, y, round(left, 3)), (left, right, pin_y))
-            via(cell, "v2", column, pin_y)
-            if item is None:
-                via(cell, "v1", column, pin_y)
-            if side == "low":
-                for metal, cut in (("m3", "v3"), ("m4", "v4")):
-                    rect(cell, metal, column - 0.1, pin_y - 0.36, column + 0.1, pin_y + 0.36)
-                    via(cell, cut, column, pin_y)
-                rect(cell, "m5", column - 0.1, pin_y - 0.145, column + 0.1, track_y(net) + 0.145)
-                via(cell, "v4", column, track_y(net))
-            else:
-                rect(cell, "m3", column - 0.1, track_y(net) - 0.145, column + 0.1, pin_y + 0.145)
-                via(cell, "v3", column, track_y(net))
-        for left, right, pin_y in bars.values():
-            rect(cell, "m2", left, pin_y - 0.1, right, pin_y + 0.1)
-
-        # tracks, and the shield tied to vss
-        for net, slot in self.slot.items():
-            half = 0.5 if net in SUPPLY else 0.1
-            left, right = self.span.get(net, (0, self.width))
-            rect(cell, "m4", left, slot * PITCH - half, right, slot * PITCH + half)
-        if self.shielded:
-            shield = self.shield * PITCH
-            rect(cell, "m4", MARGIN, shield - 0.3, self.width - MARGIN, shield + 0.3)
-            rect(cell, "m5", self.shield_column - 0.1, track_y("vss") - 0.145, self.shield_column + 0.1, shield + 0.145)
-            via(cell, "v4", self.shield_column, track_y("vss"))
-            via(cell, "v4", self.shield_column, shield)
-
-    def origin_of(self, item):
-        for side, placed in self.rows:
-            for other, x, slot, origin in placed:
-                if other is item:
-                    return origin
-        raise KeyError(item.name)
-
-    def wells(self, placed, base, mirror):
-        """Taps under each MOS run; for PMOS, the implant over the run and an n-well over the row."""
-        for x0, x1, item in self.runs(placed):
-            pmos = item.polarity == "pmos"
-            sign = -1 if mirror else 1
-            a0, a1 = sorted((base + sign * TAP[0], base + sign * TAP[1]))
-            rect(self.cell, "activ", x0 + 0.2, a0, x1 - 0.2, a1)
-            rect(self.cell, "m1", x0 + 0.2, a0 + 0.05, x1 - 0.2, a1 - 0.05)
-            n = int((x1 - x0 - 0.4 - 0.3) / 0.5) + 1
-            for k in range(n):
-                cx = (x0 + x1) / 2 + (k - (n - 1) / 2) * 0.5
-                rect(self.cell, "cont", cx - 0.08, (a0 + a1) / 2 - 0.08, cx + 0.08, (a0 + a1) / 2 + 0.08)
-            tallest = max(i.finger for i, x, *_ in placed if i.kind == "mos" and x0 <= x < x1)
-            if pmos:
-                y0, y1 = sorted((base, base - tallest))
-                rect(self.cell, "psd", x0 + 0.1, y0 - 0.3, x1 - 0.1, y1 + 0.3)
-            else:
-                rect(self.cell, "psd", x0 + 0.1, a0 - 0.1, x1 - 0.1, a1 + 0.1)
-        if mirror and any(i.kind == "mos" for i, *_ in placed):
-            tallest = max(i.high for i, *_ in placed)
-            lowest = min(i.low for i, *_ in placed)
-            rect(self.cell, "nwell", 0, base - tallest, self.width, base - lowest + 0.3)
-
-
-# ----------------------------------------------------------
-# floorplan
-# ----------------------------------------------------------
-# A comparator slice is one half, drawn once, and its mirror image about the slice's axis.
-# Mirroring swaps every differential net for its partner, so each pair of nets gets the same
-# wiring. A strip on the axis joins the halves: shared tracks run straight through, partner
-# tracks cross over, and it holds the reset NOR's series pull-up, which has no mirror image.
-LOWER_AXIS = {"op", "on", "sa1", "sa2", "sb1", "sb2", "xra_mid", "xrb_mid"}
-UPPER_AXIS = {"ns", "rstg", "dn", "op", "sn", "sp", "srq", "srqb"}
-
-
-def front_half():
-    """Preamplifier half: a part of every pair device, tail and degeneration resistor, and one load."""
-    pairs = [mos(n + "/a", COMPARATOR, (5, 2)) for n in ("xm1", "xm2", "xm3", "xm4")]
-    tails = [mos("xmb/a", COMPARATOR, (1, 1))] + [mos(n + "/a", COMPARATOR, (12, 2)) for n in ("xt1", "xt2", "xt3", "xt4")]
-    load = resistor("xrlp", COMPARATOR, "vdd")
-    degeneration = [resistor("xra/a", COMPARATOR, ends=("sa1", "xra_mid"), length=7),
-                    resistor("xrb/a", COMPARATOR, ends=("sb1", "xrb_mid"), length=7)]
-    below = [pairs + [Zone(*RISERS)], [load], tails, degeneration]
-    return Block("front", below, [], ANALOG, RISERS, LOWER_AXIS, (0, 1, 2, 3))
-
-
-def core_half():
-    """StrongARM, detector, SR latch and retiming half on the op side, the StrongARM at the axis."""
-    nmos = "xr8 xr7 xr5 xr3 xr4 xo1 xl6 xl5 xi1 xs3 xs1 xs0/a xd1 xd5"
-    pmos = "xr10 xr9 xr6 xr2 xr1 xo2 xl8 xl7 xi2 xs9 xs7 xs5 xd2"
-    part = {"xs0/a": (4, 2)}
-    room = Zone()
-    room.width = Zone(*RISERS).width
-    lower = [Zone(*EXITS)] + [mos(n, COMPARATOR, part.get(n)) for n in nmos.split()] + [room]
-    upper = [mos(n, COMPARATOR) for n in pmos.split()]
-    return Block("core", [lower], [upper], CLOCKS, EXITS, UPPER_AXIS, (0, 1))
-
-
-def periphery():
-    """Ladder, DAC2 and its switches below, clock buffers above."""
-    switches = [mos(n, DAC) for n in ("xnp2", "xnn2", "xnp1", "xnn1", "xnp0", "xnn0")]
-    for switch in switches:
-        switch.room = 3
-    upper = [mos(n, DAC) for n in ("xpp2", "xpn2", "xpp1", "xpn1", "xpp0", "xpn0")]
-    caps = [capacitor(n) for n in (None, "xcp2", "xcn2", "xcp1", "xcn1", "xcp0", "xcn0", None)]
-    shared = ([(SWAP.get(net, net), n) for net, n in ANALOG[0]], ANALOG[1])
-    # the d lines pass the periphery on Metal5 with two free columns between them
-    lower = Block("dac", [[Zone(*PASSING, clear=1)] + switches + [1.0, ladder()], caps], [upper], shared, PASSING)
-    drivers = [n for n in QCORE if QCORE[n][1].startswith("sg13")]
-    buffers = Block("clocks", [[Zone(*PASSING, clear=1).width] + [mos(n, QCORE) for n in drivers if "nmos" in QCORE[n][1]]],
-                    [[mos(n, QCORE) for n in drivers if "pmos" in QCORE[n][1]]], CLOCKS, ["vdd"])
-    return lower, buffers
-
-
-def edge(block):
-    """{net: level} of the tracks that reach the block's axis side."""
-    found = {net: slot * PITCH for net, slot in block.slot.items()
-             if block.span.get(net, (0, block.width))[1] >= block.width - 1e-6}
-    return found
-
-
-def balanced_crossover(cell, width, x, near, far, a, b):
-    """Join level a on the left to level b on the right, and b to a. a steps on Metal5 at x,
-    b jogs on Metal2 from near to far."""
-    rect(cell, "m4", 0, a - 0.1, x + 0.145, a + 0.1)
-    rect(cell, "m5", x - 0.1, min(a, b) - 0.145, x + 0.1, max(a, b) + 0.145)
-    via(cell, "v4", x, a)
-    via(cell, "v4", x, b)
-    rect(cell, "m4", x - 0.145, b - 0.1, width, b + 0.1)
-    rect(cell, "m4", 0, b - 0.1, near + 0.145, b + 0.1)
-    rect(cell, "m3", near - 0.1, min(a, b) - 0.145, near + 0.1, max(a, b) + 0.145)
-    via(cell, "v3", near, b)
-    via(cell, "v2", near, a)
-    rect(cell, "m2", near - 0.145, a - 0.1, far + 0.145, a + 0.1)
-    rect(cell, "m3", far - 0.1, a - 0.36, far + 0.1, a + 0.36)
-    via(cell, "v2", far, a)
-    via(cell, "v3", far, a)
-    rect(cell, "m4", far - 0.145, a - 0.1, width, a + 0.1)
-
-
-def symmetric_crossover(cell, width, c, a, b):
-    """Each net leaves its level on a Metal3 riser and runs on Metal2 at the other level,
-    a from c - 2 to c + 2 columns, b from c - 1 to c + 3, so both cross the same stubs."""
-    for level, other, near, far in ((a, b, c - 2 * PITCH, c + 2 * PITCH), (b, a, c - PITCH, c + 3 * PITCH)):
-        rect(cell, "m4", 0, level - 0.1, near + 0.145, level + 0.1)
-        via(cell, "v3", near, level)
-        rect(cell, "m3", near - 0.1, min(a, b) - 0.145, near + 0.1, max(a, b) + 0.145)
-        via(cell, "v2", near, other)
-        rect(cell, "m2", near - 0.145, other - 0.1, far + 0.145, other + 0.1)
-        via(cell, "v2", far, other)
-        rect(cell, "m3", far - 0.1, other - 0.36, far + 0.1, other + 0.36)
-        via(cell, "v3", far, other)
-        rect(cell, "m4", far - 0.145, other - 0.1, width, other + 0.1)
-
-
-def join(cell, block, width, done=(), balanced=None, symmetric=None):
-    """Bridges and crossovers between a block's axis side and its mirror image."""
-    levels = edge(block)
-    pairs = sorted({tuple(sorted((net, SWAP[net]))) for net in levels if SWAP.get(net) in levels})
-    for k, (a, b) in enumerate(pairs):
-        if symmetric:
-            symmetric_crossover(cell, width, symmetric, levels[a], levels[b])
-        else:
-            balanced_crossover(cell, width, *balanced(k), levels[a], levels[b])
-    crossed = {net for pair in pairs for net in pair}
-    for net, y in levels.items():
-        if net not in crossed and net not in done:
-            half = 0.5 if net in SUPPLY else 0.1
-            rect(cell, "m4", 0, y - half, width, y + half)
-    return len(pairs)
-
-
-def stack(upper, local):
-    """The reset NOR's series pull-up and the reset switch, on the axis over the StrongARM crossovers."""
-    # The switch's left strip takes op from the left half and its right strip on from the right one.
-    (op, gate, on, body), model, size = COMPARATOR["xsw"]
-    switch = mos("xsw", {"xsw": ((on, gate, op, body), model, size)})
-    middle = switch.width / 2
-    switch.pins = [switch.pins[0], (on, -0.5, middle + 0.05, switch.width + 0.5, 1), (op, -0.92, -0.5, middle - 0.05, 1)]
-    devices = [mos("xd7", COMPARATOR), switch, mos("xd8", COMPARATOR)]
-
-    # two spare columns each beside the crossing's risers
-    for device in devices[::2]:
-        device.room = 2
-    tallest = max(item.high for _, placed in upper.rows if _ == "high" for item, *_ in placed)
-    for device in devices:
-        device.high = tallest
-    strip = Block("axis", [], [devices], CLOCKS)
-    strip.shielded = False
-
-    # rstg swings rail to rail as the reset opens, so the switch's gate stub runs between
-    # the op and on stubs, one column from each, to kick both alike
-    grid = [round(MARGIN + 0.3 + k * PITCH, 3) for k in range(100)]
-    centre = min(grid, key=lambda c: abs(c - strip.origin_of(switch) - switch.width / 2))
-    wanted = {centre: gate, round(centre - PITCH, 3): op, round(centre + PITCH, 3): on}
-
-    # The StrongARM pairs cross near the middle of the strip, so each net of a pair runs
-    # as far on one level as its partner does, beside the same neighbours (clkbi above sn).
-    # Their risers take four Metal3 columns that the devices' stubs leave free.
-    width = snap(strip.need)
-    risers = lambda c: {round(c + k * PITCH, 3) for k in (-2, -1, 2, 3)}
-    strip.crossing = min((c for c in grid if not risers(c) & set(wanted) and 3 * PITCH < c < width - 4 * PITCH),
-                         key=lambda c: abs(c - (width - PITCH) / 2))
-    strip.finish(0, keep=tuple(risers(strip.crossing)))
-    mine = {net: n for n, (net, column, index, y, layer, left, right, item) in enumerate(strip.pins) if item is switch}
-    for column, net in wanted.items():
-        n = mine[net]
-        old = strip.pins[n][1]
-        for k, other in enumerate(strip.pins):
-            if k != n and other[4] == "m3" and abs(other[1] - column) < 1e-6:
-                assert other[5] + 0.145 <= old <= other[6] - 0.145, (other[0], old, other[5], other[6])
-                strip.pins[k] = (other[0], old) + other[2:]
-        _, _, index, y, layer, left, right, item = strip.pins[n]
-        assert left + 0.145 <= column <= right - 0.145, (net, column, left, right)
-        strip.pins[n] = (net, column, index, y, layer, left, right, item)
-    used = {round(upper.slot[net], 3) for net in edge(upper)}
-    free = [n for n in range(int(upper.shield) + 1, 200) if n not in used and n + 0.5 not in used
-            and all(abs(n - u) >= 1 for u in used)]
-    levels = {"rstg": upper.slot["rstg"], "dn": upper.slot["dn"], "dp": upper.slot["dn"],
-              "op": upper.slot["op"], "on": upper.slot["op"], "nr": free[0]}
-    columns = {}
-    for net, column, *_ in strip.pins:
-        columns.setdefault(net, []).append(column)
-    for net, slot in levels.items():
-        strip.slot[net] = slot
-    strip.span = {"rstg": (0, strip.width), "dn": (0, max(columns["dn"]) + 0.145),
-                  "dp": (min(columns["dp"]) - 0.145, strip.width), "op": (0, max(columns["op"]) + 0.145),
-                  "on": (min(columns["on"]) - 0.145, strip.width),
-                  "nr": (min(columns["nr"]) - 0.145, max(columns["nr"]) + 0.145)}
-    strip.draw(local)
-    return strip
-
-
-def label(cell, net, x, y):
-    cell.shapes(layout.layer(LAYER["m4"][0], 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def exits(block, x, y, rename=None, mirror=False):
-    """(net, x, y) of each exit of a block placed at (x, y), or mirrored about x."""
-    rename = rename or {}
-    sign = -1 if mirror else 1
-    return [(rename.get(net, net), x + sign * column, y + block.slot[net] * PITCH, net)
-            for net, column, index, *_ in block.pins if index is None]
-
-
-# Nets that rise on Metal5 from the lower half to the upper one or to the band, and that
-# leave the upper half for the band
-RISERS = ("op", "refp", "refn")
-EXITS = ("qb", "vdd")
-PASSING = ("d2", "d1", "d0", "d2b", "d1b", "d0b", "t5", "t6", "t7", "vdd", "vss")
-BAND = [("t5", 1), ("t6", 1), ("t7", 1), (None, 1), ("vdd", 3), (None, 1),
-        ("d2", 1), (None, 1), ("d1", 1), (None, 1), ("d0", 1), (None, 1), ("d2b", 1), (None, 1), ("d1b", 1), (None, 1),
-        ("d0b", 1)]
-PORTS = ["vdd", "vss", "yp", "yn", "vrefp", "vrefn", "clk", "ib", "d2", "d1", "d0", "d2b", "d1b", "d0b"]
-
-
-def main():
-    lower, upper = front_half(), core_half()
-    dac, buffers = periphery()
-    width = max(lower.need, upper.need)
-    lower.finish(width)
-    upper.finish(width, [(net, c) for net, c, index, *_ in lower.pins if index is None])
-    dac.finish(max(dac.need, buffers.need))
-    buffers.finish(dac.width, [(net, c) for net, c, index, *_ in dac.pins if index is None])
-    channels = {}
-    for column in ((lower, dac), (upper, buffers)):
-        local = max(block.local for block in column)
-        for block in column:
-            block.draw(local)
-            channels[block.name] = local
-    rise = max(lower.top, dac.top) - min(upper.bottom, buffers.bottom) + 0.6
-
-    # one slice: a half, the axis strip, the half mirrored
-    axis = stack(upper, channels["core"])
-    bottom = layout.create_cell("axis_front")
-    # The preamplifier's pairs lie on neighbouring tracks, so their crossings step one
-    # column apart around the middle of the strip.
-    middle = snap(axis.width / 2)
-    crossings = join(bottom, lower, axis.width, balanced=lambda k: (middle + k * PITCH, middle + (k - 2) * PITCH,
-                                                                   middle + (k + 2) * PITCH))
-    assert middle - 2 * PITCH > MARGIN and middle + (crossings + 1) * PITCH < axis.width - MARGIN
-    join(axis.cell, upper, axis.width, done=set(axis.slot), symmetric=axis.crossing)
-    half, gap = lower.width, axis.width
-    span = 2 * half + gap
-    piece = layout.create_cell("comparator")
-    for block, y in ((lower, 0.0), (upper, rise)):
-        piece.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(0, y))))
-        piece.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(span, y))))
-    piece.insert(db.DCellInstArray(bottom.cell_index(), db.DTrans(db.DVector(half, 0))))
-    piece.insert(db.DCellInstArray(axis.cell.cell_index(), db.DTrans(db.DVector(half, rise))))
-
-    # three slices, every other one mirrored so that the y tracks meet at each seam
+def core():
+    piece, at = slice_cell()
+    unit = unit_cell()
+    ladder, taps = ladder_cell()
     top = layout.create_cell("qcore")
-    risers, x = [], 0.0
-    for n, name in enumerate(SLICE_NAMES):
-        own = {pin: PINS[name][pin] for pin in OWN}
-        flip = n % 2 == 1
-        trans = db.DTrans(db.DTrans.M90, db.DVector(x + span, 0)) if flip else db.DTrans(db.DVector(x, 0))
+    for name, x, mirror in SLICES:
+        trans = db.DTrans(db.DTrans.M90, db.DVector(x, 0)) if mirror else db.DTrans(db.DVector(x, 0))
         top.insert(db.DCellInstArray(piece.cell_index(), trans))
-        for mirrored in (False, True):
-            swap = SWAP if mirrored else {}
-            rename = {net: own.get(swap.get(net, net), swap.get(net, net)) for net in RISERS + EXITS}
-            origin, sign = (span, -1) if mirrored else (0, 1)
-            if flip:
-                origin, sign = span - origin, -sign
-            for block, y in ((lower, 0.0), (upper, rise)):
-                risers += exits(block, x + origin, y, rename, sign < 0)
-        x += span
-    for block, y in ((dac, 0.0), (buffers, rise)):
-        top.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(x, y))))
-        risers += exits(block, x, y)
+        top.insert(db.DCellInstArray(unit.cell_index(), trans))
+    top.insert(db.DCellInstArray(ladder.cell_index(), db.DTrans()))
+    feeds = clock_buffer(top)
 
-    # band over the upper stack, the references apart from the outputs
-    level, slot = {}, rise + max(upper.top, buffers.top) + 0.6
-    for net, n in BAND:
-        if net:
-            level[net] = slot + (n - 1) / 2 * PITCH
-        slot += n * PITCH
-    ends = [(net, rx, ry, rise + upper.slot[own] * PITCH if ry < rise and own in ("vdd", "vss", "op", "rstg") else level[net])
-            for net, rx, ry, own in risers]
-    for net, y in level.items():
-        half_width = 0.5 if net in SUPPLY else 0.1
-        xs = [rx for other, rx, ry, end in ends if other == net and end == y]
-        rect(top, "m4", min(xs) - 0.145, y - half_width, max(xs) + 0.145, y + half_width)
-        if net in PORTS and net not in SUPPLY:
-            label(top, net, min(xs), y)
+    # clock feeds down to the middle slice's Metal5 risers
+    for net, (x, y) in feeds.items():
+        if net != "clki":
+            stack(top, x, y, "m4", "m5")
+        vwire(top, "m5", x, TOP - 0.5, y)
 
-    # risers from the lower stack end on the upper one's track of their net, the rest on the band
-    for net, rx, ry, end in ends:
-        rect(top, "m5", rx - 0.1, ry - 0.145, rx + 0.1, end + 0.145)
-        via(top, "v4", rx, end)
+    # summing node: top plates joined across each seam on TopMetal1, down the seam on Metal5
+    seams = {"yp": (-HALF, 3 * HALF), "yn": (-3 * HALF, HALF)}
+    for net, xs in seams.items():
+        for x in xs:
+            left = x - HALF + CAP_X + CMIM / 2 - 0.245 if x > -3 * HALF else x
+            right = x + HALF - CAP_X - CMIM / 2 + 0.245 if x < 3 * HALF else x
+            rect(top, "tm1", min(left, x - 0.82), CAP_Y + 0.245, max(right, x + 0.82), CAP_Y + CMIM - 0.245)
+            cut(top, "tv1", x, CAP_Y + CMIM / 2, 0.42)
+            rect(top, "m5", x - 0.31, CAP_Y + CMIM / 2 - 0.31, x + 0.31, CAP_Y + CMIM / 2 + 0.31)
+            vwire(top, "m5", x, INPUT_Y, CAP_Y + CMIM / 2)
+            stack(top, x, INPUT_Y, "m4", "m5")
+            label(top, net, x, CAP_Y + CMIM / 2, "m5")
+    join_y = {"yp": 44.0, "yn": 44.6}
+    for net, (a, b) in seams.items():
+        for x in (a, b):
+            stack(top, x, join_y[net], "m4", "m5")
+        hwire(top, "m4", join_y[net], a, b)
 
-    # port labels on the periphery's tracks
-    for net, block, y in (("vdd", dac, 0), ("vss", dac, 0), ("yp", dac, 0), ("yn", dac, 0), ("ib", dac, 0),
-                          ("vrefp", dac, 0), ("vrefn", dac, 0), ("clk", buffers, rise)):
-        left = block.span[net][0] + 0.1 if net in block.span else 0.2
-        label(top, net, x + left, y + block.slot[net] * PITCH)
+    # references: ladder taps to each slice's Metal5 risers
+    ref_x = {"t7": (-3 * HALF + HALF - REF_X, 2 * HALF + REF_X), "t5": (-2 * HALF + REF_X, 2 * HALF - REF_X),
+             "t6": (-REF_X, REF_X)}
+    for net, xs in ref_x.items():
+        x_tap, y = taps[net]
+        stack(top, x_tap, y, "m2", "m4")
+        for x in xs:
+            stack(top, x, y, "m4", "m5")
+            vwire(top, "m5", x, y, 0.0)
+        hwire(top, "m4", y, min(xs), x_tap)
 
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    layout.write(GDS)
-    picture()
+    # reference ends up the core's right side to the switch rows
+    for net, x, level in (("vrefn", 41.6, VREFN_Y), ("vrefp", taps["vrefp"][0], VREFP_Y)):
+        x_tap, y = taps[net]
+        hwire(top, "m2", y, x, x_tap)
+        stack(top, x, y, "m2", "m5")
+        vwire(top, "m5", x, y, level)
+        stack(top, x, level, "m4", "m5")
+        hwire(top, "m4", level, 3 * HALF, x)
+        label(top, net, x, (y + level) / 2, "m5")
+
+    # array dummies at both ends, plates joined on TopMetal1 and tied to vdd
+    for sign in (-1, 1):
+        centre = sign * (3 * HALF + CAP_X)
+        top.insert(db.DCellInstArray(capacitor().cell_index(), db.DTrans(db.DVector(centre - CMIM / 2, CAP_Y))))
+        outer = centre + sign * (CMIM / 2 + 0.6)
+        tab = outer + sign * 0.9
+        rect(top, "m5", outer - sign * 0.1, CAP_Y - 0.6, tab + sign * 0.5, CAP_Y + CMIM + 0.6)
+        rect(top, "tm1", centre + sign * (CMIM / 2 - 0.245), CAP_Y + 0.245, tab + sign * 0.82, CAP_Y + CMIM - 0.245)
+        cut(top, "tv1", tab, CAP_Y + CMIM / 2, 0.42)
+        strap = sign * (3 * HALF - 0.9)
+        vwire(top, "m3", strap, SWITCH_Y[1], CAP_Y + 0.5)
+        stack(top, strap, CAP_Y + 0.5, "m3", "m4")
+        hwire(top, "m4", CAP_Y + 0.5, strap, centre - sign * 3.5)
+        stack(top, centre - sign * 3.5, CAP_Y + 0.5, "m4", "m5")
+
+    # ports
+    for name, x, mirror in SLICES:
+        sign = -1 if mirror else 1
+        digit = name[-1]
+        label(top, "d" + digit + "b", x - sign * D_X, CORE_TOP - 0.3, "m3")
+        label(top, "d" + digit, x + sign * D_X, CORE_TOP - 0.3, "m3")
+    label(top, "clk", -5.0, CORE_TOP - 0.3, "m3")
+    label(top, "ib", -3 * HALF + 0.3, IB_Y, "m4")
+    label(top, "vss", -3 * HALF, 1.0, "m3")
+    label(top, "vdd", -3 * HALF + 0.9, 1.0, "m3")
+    return top, taps
 
 
 def picture():
@@ -870,8 +873,15 @@ def picture():
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     box = layout.top_cell().dbbox()
-    width = 1400
+    width = 1000
     view.save_image_with_options(PNG, width, int(width * box.height() / box.width()) + 1, 0, 0, 0, box, False)
+
+
+def main():
+    core()
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    picture()
 
 
 if __name__ == "__main__":
