@@ -67,6 +67,7 @@ set num_threads=1
 save clk d2 d1 d0 i(vdd) yd xdut.t5 xdut.t7 xdut.xc2.srq xdut.xc1.srq xdut.xc0.srq
 save xdut.xc2.srqb xdut.xc1.srqb xdut.xc0.srqb
 save xdut.xc2.sn xdut.xc2.sp xdut.xc1.sn xdut.xc1.sp xdut.xc0.sn xdut.xc0.sp
+save xdut.xc2.op xdut.xc2.on xdut.xc1.op xdut.xc1.on xdut.xc0.op xdut.xc0.on
 
 * trip points, first decision only, over +-60 mV to 0.47 mV
 * Search state stays in the const plot and crosses from each transient as a
@@ -271,6 +272,52 @@ if t < 0
 end
 let tdel[5] = t
 
+* preamplifier lag, step of y to op - on
+* A time constant. It ends where op - on crosses 1 - 1/e of its way from its
+* value at the start of the step to its value as the next clock edge begins,
+* last crossing before that edge, and starts at the step's midpoint. For a
+* first-order response the crossing halfway (a delay) comes at ln 2 times this.
+* The halfway point is not used because the reset holds op - on near zero until
+* about 0.4 ns after the falling edge, so it does not start from its settled
+* value, and the crossing of the trip level is missing on some steps.
+let diff2 = v(xdut.xc2.op) - v(xdut.xc2.on)
+let diff1 = v(xdut.xc1.op) - v(xdut.xc1.on)
+let diff0 = v(xdut.xc0.op) - v(xdut.xc0.on)
+compose lagstart values 8.44n 14.69n 27.19n 33.44n 45.94n 52.19n
+compose lagunit values 2 2 1 1 0 0
+let tlag = vector(6)
+let k = 0
+while k < 6
+  let begin = lagstart[k]
+  let edge = begin + 1.43n
+  let opening = 0
+  let closing = 0
+  let t = -1
+  if lagunit[k] = 2
+    meas tran opening find diff2 at=$&begin
+    meas tran closing find diff2 at=$&edge
+    let mark = opening + (1 - exp(-1)) * (closing - opening)
+    meas tran t when diff2=$&mark cross=last from=$&begin to=$&edge
+  end
+  if lagunit[k] = 1
+    meas tran opening find diff1 at=$&begin
+    meas tran closing find diff1 at=$&edge
+    let mark = opening + (1 - exp(-1)) * (closing - opening)
+    meas tran t when diff1=$&mark cross=last from=$&begin to=$&edge
+  end
+  if lagunit[k] = 0
+    meas tran opening find diff0 at=$&begin
+    meas tran closing find diff0 at=$&edge
+    let mark = opening + (1 - exp(-1)) * (closing - opening)
+    meas tran t when diff0=$&mark cross=last from=$&begin to=$&edge
+  end
+  if t < 0 or abs(closing - opening) < 1m
+    let missing = missing + 1
+  end
+  let tlag[k] = t - begin - 25p
+  let k = k + 1
+end
+
 * supply current over whole periods
 let idd = -1
 meas tran idd avg i(vdd) from=3.65n to=53.65n
@@ -282,9 +329,11 @@ if missing > 0
 end
 let decision_ns = vecmax(tdec) * 1e9
 let d_delay_ns = vecmax(tdel) * 1e9
+let lag_ns = vecmax(tlag) * 1e9
 let idd_ma = idd * 1e3
 echo "decision_ns = $&decision_ns"
 echo "d_delay_ns = $&d_delay_ns"
+echo "lag_ns = $&lag_ns"
 echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -42,7 +42,7 @@ def short_records(parameters, count=32):
     for seed in range(1, count + 1):
         generator = np.random.default_rng(seed)
         x1, z = generator.uniform(-0.3, 0.3), generator.uniform(-0.2, 0.2)
-        start = {"vg": x1 / parameters.ota_a0, "x1": x1, "ig": parameters.gm * x1, "z": z}
+        start = {"vg": x1 / parameters.ota_a0, "x1": x1, "ig": parameters.gm * x1, "z": z, "yp": parameters.a1 * x1 + z}
         initial = [start[name] for name in system.names]
         record = simulate(parameters, tone, loop_record.SETTLE + loop_record.LENGTH, seed=1, initial=initial)
         values.append(record_sndr(record, loop_record.SETTLE, loop_record.LENGTH, loop_record.TONE_BIN, loop_record.BAND_BINS))

@@ -10,12 +10,15 @@ seconds. Between two switching instants the loop is linear,
     dx1/dt           = wp (A0 vg - x1),            wp = 2 pi fu / A0
     tg dig/dt        = Gm x1 - ig
     CT dz/dt         = 2 ig - Go y,                y = a1 x1 + z
+    tp dyp/dt        = y - yp
 
 so it is stepped with the matrix exponential of its system matrix. The
-quantizer samples y at every rising clock edge nT. Both DACs switch at
+comparators' preamplifiers see y through a first-order lag tp, and the
+quantizer samples their view yp at every rising clock edge nT. Both DACs switch at
 nT + tau: DAC1 steers each unit to one side (id = -sum s_k Iu_k), and DAC2
 steps y by -S2 times the change of v, v = (2 count - 3) / 3. An ideal OTA
-(fu infinite) drops vg, and a Gm-C with no excess delay drops ig.
+(fu infinite) drops vg, a Gm-C with no excess delay drops ig, and a
+preamplifier with no lag (tp = 0) drops yp, so the quantizer samples y.
 """
 
 import dataclasses
@@ -62,6 +65,7 @@ class Parameters:
     dac2_step:       float = 0.1952
     thresholds:      tuple = (-0.2 * 2 / 3, 0.0, 0.2 * 2 / 3)
     loop_delay:      float = 0.55 * PERIOD
+    tau_pre:         float = 0.0
     jitter_rms:      float = 0.0
     noise_in_psd:    float = 0.0
     noise_q_rms:     float = 0.0
@@ -77,6 +81,8 @@ class Parameters:
         for name in ("c_vg", "g_out", "gm_delay", "jitter_rms", "noise_in_psd", "noise_q_rms"):
             if not getattr(self, name) >= 0:
                 raise ValueError(f"{name} must not be negative")
+        if isinstance(self.tau_pre, bool) or not isinstance(self.tau_pre, (int, float)) or not 0 <= self.tau_pre < math.inf:
+            raise ValueError(f"tau_pre must be a time constant of zero or more seconds, not {self.tau_pre!r}")
 
     @property
     def ideal_ota(self):
@@ -96,12 +102,13 @@ class Parameters:
                        gm=figures["gm"], g_out=figures["g_out"], gm_delay=figures["gm_delay"],
                        c_t=figures["c_t"], a1=figures["a1"], dac2_step=figures["dac2_step"],
                        thresholds=tuple(sorted(figures["thresholds"])), loop_delay=figures["d_delay"],
+                       tau_pre=figures["lag"],
                        jitter_rms=jitter_rms, noise_in_psd=figures["noise_in_psd"], noise_q_rms=figures["noise_q_rms"])
         except KeyError as error:
             raise ValueError(f"the block runs gave no {error.args[0]}") from None
 
     def coefficients(self):
-        """Full scale, and the coefficients in the plan's normalised units (design: 1.0 Vpp, 2.05, 1, 0.976, 0.55)."""
+        """Full scale, and the coefficients in the plan's normalised units (design: 1.0 Vpp, 2.05, 1, 0.976, 0.55, 0)."""
         full_scale = sum(self.dac1_units)
         unit_x1 = self.period * full_scale / self.c1
         unit_y = 0.2
@@ -109,7 +116,8 @@ class Parameters:
                 "c1": self.a1 * unit_x1 / unit_y,
                 "c2": 2 * self.gm * unit_x1 / (self.c_t * unit_y) * self.period,
                 "k0": self.dac2_step / unit_y,
-                "tau": self.loop_delay / self.period}
+                "tau": self.loop_delay / self.period,
+                "tau_pre": self.tau_pre / self.period}
 
 
 # ==========================================================
@@ -121,14 +129,18 @@ class System:
 
     def __init__(self, parameters):
         self.p = parameters
-        self.names = (["vg"] if not parameters.ideal_ota else []) + ["x1"] + (["ig"] if parameters.gm_delay > 0 else []) + ["z"]
+        self.names = ((["vg"] if not parameters.ideal_ota else []) + ["x1"] + (["ig"] if parameters.gm_delay > 0 else [])
+                      + ["z"] + (["yp"] if parameters.tau_pre > 0 else []))
         self.index = {name: place for place, name in enumerate(self.names)}
         size = len(self.names)
         self.a = np.column_stack([self.derivatives(np.eye(size)[k], 0.0, 0.0) for k in range(size)])
         self.b = np.column_stack([self.derivatives(np.zeros(size), 1.0, 0.0), self.derivatives(np.zeros(size), 0.0, 1.0)])
         self.output = np.zeros(size)
-        self.output[self.index["x1"]] = parameters.a1
-        self.output[self.index["z"]] = 1.0
+        if parameters.tau_pre > 0:
+            self.output[self.index["yp"]] = 1.0
+        else:
+            self.output[self.index["x1"]] = parameters.a1
+            self.output[self.index["z"]] = 1.0
 
     def derivatives(self, state, u, idac):
         p, s = self.p, dict(zip(self.names, state))
@@ -147,10 +159,12 @@ class System:
         else:
             ig, dig = p.gm * x1, None
         dz = (2 * ig - p.g_out * y) / p.c_t
-        rates = {"vg": dvg, "x1": dx1, "ig": dig, "z": dz}
+        dyp = (y - s["yp"]) / p.tau_pre if p.tau_pre > 0 else None
+        rates = {"vg": dvg, "x1": dx1, "ig": dig, "z": dz, "yp": dyp}
         return np.array([rates[name] for name in self.names])
 
     def y(self, state):
+        """y as the quantizer samples it, through the preamplifiers' lag."""
         return float(self.output @ state)
 
 

@@ -3,8 +3,10 @@
 # ==========================================================
 import json
 import os
+import re
 import shutil
 import stat
+import subprocess
 import sys
 
 import pytest
@@ -37,6 +39,8 @@ def test_quantizer_log_reads_its_figures():
     assert figures["thresholds_2"] == pytest.approx(0.134721, rel=1e-9)
     assert figures["d_delay"] == pytest.approx(1.68586e-9, rel=1e-9)
     assert figures["noise_q_rms"] == pytest.approx(6.80266e-4, rel=1e-9)
+    assert figures["lag"] == pytest.approx(4.2875e-10, rel=1e-9)
+    assert figures["lag_worst"] == pytest.approx(7.1036e-10, rel=1e-9)
     assert set(figures) == set(FIGURES["quantizer"])
 
 
@@ -86,6 +90,23 @@ def test_a1_above_one_fails():
 def test_missing_figure_fails():
     with pytest.raises(BlockError, match="quantizer: the log has no d_delay$"):
         read_log(case("blocks_missing.log"), "quantizer", FIGURES["quantizer"])
+
+
+def test_missing_lag_fails():
+    with pytest.raises(BlockError, match="quantizer: the log has no lag$"):
+        read_log(case("blocks_lag_missing.log"), "quantizer", FIGURES["quantizer"])
+
+
+def test_garbled_lag_fails():
+    with pytest.raises(BlockError, match="lag is not a number"):
+        read_log(case("blocks_lag_garbled.log"), "quantizer", FIGURES["quantizer"])
+
+
+def test_negative_lag_fails():
+    figures = all_figures()
+    figures["lag"] = -figures["lag"]
+    with pytest.raises(BlockError, match="lag"):
+        assemble(figures)
 
 
 def test_error_line_fails_with_its_line():
@@ -250,3 +271,39 @@ def test_command_line_without_signoff_fails(tmp_path, monkeypatch, capsys):
     assert main(["blocks", str(tmp_path / "blocks.json")]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
     assert not (tmp_path / "blocks.json").exists()
+
+
+# preamplifier lag, the decks' own measure on an RC stand-in
+
+def lag_run(tmp_path, deck, steps, values):
+    """The lag block of deck run on tests/cases/lag_preamp.spice with the given parameters."""
+    with open(os.path.join(ROOT, deck)) as stream:
+        block = re.search(r"^\* preamplifier lag.*?\n\n", stream.read(), re.DOTALL | re.MULTILINE)
+    assert block, f"{deck} has no preamplifier lag block"
+    changes = "".join(f"alterparam {name}={value}\n" for name, value in values.items())
+    text = (f"lag stand-in\n.include {os.path.join(CASES, 'lag_preamp.spice')}\n.include {os.path.join(CASES, steps)}\n"
+            f".control\nset num_threads=1\n{changes}reset\ntran 5p $&tstop 0 7p\nlet missing = 0\nlet short = 0\n"
+            f"{block[0]}let failed = missing + short\nlet worst = vecmax(tlag)\nlet average = mean(tlag)\n"
+            'echo "failed = $&failed"\necho "worst = $&worst"\necho "average = $&average"\n.endc\n.end\n')
+    path = tmp_path / "lag.sp"
+    path.write_text(text)
+    log = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path).stdout
+    figures = dict(re.findall(r"^(failed|worst|average) = (\S+)$", log, re.MULTILINE))
+    assert set(figures) == {"failed", "worst", "average"}, log
+    return {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("deck, steps", [("benches/quantizer.sp", "lag_steps_bench.spice"),
+                                         ("benches/model/quantizer.sp", "lag_steps_model.spice")])
+@pytest.mark.parametrize("taus", [("0.3n", "0.1n", "0.2n"), ("0.1n", "0.3n", "0.2n")])
+def test_lag_reads_the_time_constant(tmp_path, deck, steps, taus):
+    figures = lag_run(tmp_path, deck, steps, dict(zip(("tau2", "tau1", "tau0"), taus)))
+    assert figures["failed"] == 0
+    assert figures["worst"] == pytest.approx(0.3e-9, rel=0.02)
+    assert figures["average"] == pytest.approx(0.2e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("deck, steps", [("benches/quantizer.sp", "lag_steps_bench.spice"),
+                                         ("benches/model/quantizer.sp", "lag_steps_model.spice")])
+def test_lag_without_a_step_fails(tmp_path, deck, steps):
+    assert lag_run(tmp_path, deck, steps, {"gain": 0})["failed"] >= 6

@@ -60,6 +60,51 @@ def test_open_loop_input_moves_x1_by_one_unit_a_period():
     assert np.diff(record.x1_switch)[1:] == pytest.approx([-0.6853] * 3, rel=1e-3)
 
 
+def test_preamplifier_lag_reaches_one_less_its_exponential():
+    # y held at 0.1 V by z alone, the lagged view starting from zero
+    parameters = Parameters(a1=0.0, gm=1e-30, tau_pre=2e-9)
+    record = simulate(parameters, lambda t: 0 * t, 3, initial=[0.0, 0.1, 0.0], forced=[1, 1, 1])
+    assert record.names == ("x1", "z", "yp")
+    assert record.y == pytest.approx([0.0, 0.0790389, 0.0956063], abs=2e-7)
+
+
+def test_exact_run_with_lag_matches_fine_euler():
+    tone = Tone(0.25, 3.75e6)
+    lagged = Parameters(**{**IMPAIRED.__dict__, "tau_pre": 0.4e-9})
+    exact = simulate(lagged, tone, 24)
+    euler = simulate_euler(lagged, tone, 24, 4000, exact.counts)
+    scale = np.max(np.abs(exact.states), axis=0)
+    assert np.max(np.abs(euler - exact.states) / scale) < 2e-3
+
+
+def test_no_lag_leaves_the_run_unchanged():
+    parameters = Parameters(**{**IMPAIRED.__dict__, "jitter_rms": 1e-12, "noise_in_psd": 1e-17, "noise_q_rms": 1e-3})
+    record = simulate(parameters, Tone(0.3, 769 / (65536 * PERIOD)), 200, seed=3)
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "loop_no_lag.txt")) as stream:
+        rows = [line.split() for line in stream if not line.startswith("#")]
+    assert len(rows) == 200
+    assert [int(row[0]) for row in rows] == list(record.counts)
+    assert [float.fromhex(row[1]) for row in rows] == list(record.y)
+    assert [float.fromhex(row[2]) for row in rows] == list(record.x1_switch[:200])
+
+
+@pytest.mark.parametrize("value", [-1e-10, float("nan"), math.inf, "0.2n", None, True])
+def test_rejects_a_lag_that_is_no_time_constant(value):
+    with pytest.raises(ValueError, match="tau_pre"):
+        Parameters(tau_pre=value)
+
+
+def test_blocks_set_the_lag():
+    figures = {"r_in": 5e3, "c1": 0.456e-12, "c_vg": 0.0, "ota_a0": 300.0, "ota_fu": 1.2e9, "dac1_units": [3.3e-5] * 3,
+               "gm": 5.6e-5, "g_out": 2e-6, "gm_delay": 0.3e-9, "c_t": 1.2e-12, "a1": 0.6, "dac2_step": 0.19,
+               "thresholds": [0.13, -0.13, 0.0], "d_delay": 1.72e-9, "noise_in_psd": 1e-17, "noise_q_rms": 7e-4,
+               "lag": 0.43e-9}
+    assert Parameters.from_blocks(figures).tau_pre == 0.43e-9
+    del figures["lag"]
+    with pytest.raises(ValueError, match="gave no lag"):
+        Parameters.from_blocks(figures)
+
+
 def test_rejects_a_delay_beyond_a_period():
     with pytest.raises(ValueError):
         Parameters(loop_delay=1.2 * PERIOD)

@@ -263,7 +263,48 @@ let t = -1
 meas tran t trig v(clk) val=$&vhalf rise=1 td=$&from targ v(d2) val=$&vhalf rise=1 td=$&from
 let tdel[5] = t
 
-let missing = 6*mean(tdec le 0) + 6*mean(tdel le 0)
+* preamplifier lag, each period's step to op - on of the comparator it flips
+* A time constant, read as in the quantizer bench. It ends where op - on crosses
+* 1 - 1/e of its way from its value at the start of the step to its value as
+* the next clock edge begins, and starts at the step's midpoint. The crossing
+* halfway (a delay) would come at ln 2 times this for a first-order response.
+let diff2 = v(xdut.xc2.op) - v(xdut.xc2.on)
+let diff1 = v(xdut.xc1.op) - v(xdut.xc1.on)
+let diff0 = v(xdut.xc0.op) - v(xdut.xc0.on)
+compose lagunit values 2 1 0 0 1 2
+let tlag = vector(6)
+let short = 0
+let k = 0
+while k < 6
+  let begin = tfirst + (k + 0.55)*tperiod
+  let edge = tfirst + (k + 1)*tperiod - 5p
+  let opening = 0
+  let closing = 0
+  let t = -1
+  if lagunit[k] = 2
+    meas tran opening find diff2 at=$&begin
+    meas tran closing find diff2 at=$&edge
+    let mark = opening + (1 - exp(-1))*(closing - opening)
+    meas tran t when diff2=$&mark cross=last from=$&begin to=$&edge
+  end
+  if lagunit[k] = 1
+    meas tran opening find diff1 at=$&begin
+    meas tran closing find diff1 at=$&edge
+    let mark = opening + (1 - exp(-1))*(closing - opening)
+    meas tran t when diff1=$&mark cross=last from=$&begin to=$&edge
+  end
+  if lagunit[k] = 0
+    meas tran opening find diff0 at=$&begin
+    meas tran closing find diff0 at=$&edge
+    let mark = opening + (1 - exp(-1))*(closing - opening)
+    meas tran t when diff0=$&mark cross=last from=$&begin to=$&edge
+  end
+  let short = short + (t le 0) + (abs(closing - opening) lt 1m)
+  let tlag[k] = t - begin - 25p
+  let k = k + 1
+end
+
+let missing = 6*mean(tdec le 0) + 6*mean(tdel le 0) + short
 if missing > 0
   echo "timing measures not found: $&missing"
   quit 1
@@ -271,8 +312,12 @@ end
 let decision_time = vecmax(tdec)
 let d_delay = mean(tdel)
 let d_delay_worst = vecmax(tdel)
+let lag = mean(tlag)
+let lag_worst = vecmax(tlag)
 echo "decision_time = $&decision_time"
 echo "d_delay = $&d_delay"
 echo "d_delay_worst = $&d_delay_worst"
+echo "lag = $&lag"
+echo "lag_worst = $&lag_worst"
 .endc
 .end

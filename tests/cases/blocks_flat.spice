@@ -12,6 +12,10 @@ X7 xc1_on yn xc1_sa2 vss sg13_lv_nmos w=2.5u l=0.5u
 X8 xc0_srq xc0_bp vss vss sg13_lv_nmos w=1.5u l=0.13u
 X9 xc0_srqb xc0_bn vss vss sg13_lv_nmos w=1.5u l=0.13u
 X10 xc0_sn xc0_sp vdd vdd sg13_lv_pmos w=2u l=0.2u
+X11 xc2_op yp xc2_sa1 vss sg13_lv_nmos w=2.5u l=0.5u
+X12 xc2_on yn xc2_sa2 vss sg13_lv_nmos w=2.5u l=0.5u
+X13 xc0_op yp xc0_sa1 vss sg13_lv_nmos w=2.5u l=0.5u
+X14 xc0_on yn xc0_sa2 vss sg13_lv_nmos w=2.5u l=0.5u
 Cw0 xc1_op xc1_on 1.2e-16
 .ends qcore
 
