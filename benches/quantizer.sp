@@ -120,6 +120,12 @@ while n < 3
   while above - below > 0.0007
     alter vin dc = $&level
     tran 5p 1.8n 0 20p
+
+    * A stop met on the last step of the previous run pauses the next one at its
+    * first point, so that run is made again.
+    if length(time) < 10
+      tran 5p 1.8n 0 20p
+    end
     if length(time) < 10
       quit 1
     end

@@ -50,7 +50,7 @@ xrd3  gn   inn  vss  rppd w=0.5u l=38.5u                      $ 20 kOhm
 * degenerated pair, drains cross-folded so gp up moves outp up
 xm1   fn   gp   sp   vss  sg13_lv_nmos w=16u  l=0.5u ng=4   $ 5 uA/um, smallest W with 0.15 V on the tail at slow_cold
 xm2   fp   gn   sn   vss  sg13_lv_nmos w=16u  l=0.5u ng=4   $ 5 uA/um, smallest W with 0.15 V on the tail at slow_cold
-xrs   sp   sn   vss  rppd w=1u   l=10.5u                      $ 2.8 kOhm, 59 uS at code 100: k2 = 1 on the drawn core's 1.26 pF C_T
+xrs   sp   sn   vss  rppd w=1u   l=11.8u                      $ 3.1 kOhm, 56 uS at code 100: k2 = 1 on the drawn core's 1.20 pF C_T
 xmt1  sp   nt   vss  vss  sg13_lv_nmos w=80u  l=1u   ng=16  $ 75 uA tail, Vdsat under 0.12 V
 xmt2  sn   nt   vss  vss  sg13_lv_nmos w=80u  l=1u   ng=16  $ 75 uA tail, Vdsat under 0.12 V
 
