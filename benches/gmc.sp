@@ -93,15 +93,22 @@ cip   inj   sp    1
 cin   inj   sn    1
 vinj  inj   0     dc 0 ac 1
 
+* Every operating point needs gmin stepping, so noopiter skips the direct attempt.
+.option noopiter
+
 .control
 set num_threads=1
 option gmin=1e-15
 
-* operating point and free y common mode
+* operating point, free y common mode and idle supply current
+* The loop break is a short at DC, so the copy is settled at the operating point
+* and the supply current is read there, without a transient.
 op
 let ycm = (v(outp) + v(outn))/2
 let vsup = v(vdd)
+let idd_ma = -i(vdd)*1e3
 echo "y_cm_v = $&ycm"
+echo "idd_ma = $&idd_ma"
 set ycmv = "$&ycm"
 set vsupv = "$&vsup"
 
@@ -125,20 +132,11 @@ if fu > 0
 end
 setplot const
 
-* idle supply current, loop break shorted so the copy settles
+* loop break shorted for the analyses below, so the injection stays out
 alter lbp 1n
 alter lbn 1n
 alter cip 1f
 alter cin 1f
-tran 0.1n 200n
-let itot = -i(vdd)
-let iavg = -1
-meas tran iavg avg itot from=100n to=200n
-if iavg > 0
-  let idd_ma = iavg*1e3
-  echo "idd_ma = $&idd_ma"
-end
-setplot const
 
 * large-signal sweep, y held at its common mode
 alter vhp dc = $ycmv

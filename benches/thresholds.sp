@@ -47,8 +47,21 @@ cd2b  d2b    0      20f
 cd1b  d1b    0      20f
 cd0b  d0b    0      20f
 
+* SR latch states at the operating point
 * Every operating point of this netlist needs gmin stepping, so noopiter skips
-* the direct attempt, which fails after 100 iterations.
+* the direct attempt, which fails after 100 iterations. The states that gmin
+* stepping leaves in the SR latches moved a threshold by up to 0.94 mV. The first
+* run therefore keeps the usual gmin steps and reltol, and the later runs hold
+* its states with nodesets, start gmin stepping at 1e-5 S (80 iterations instead
+* of 250) and take reltol 2e-4 (0.03 mV on a trip point, against a 0.47 mV
+* step). Such coarse gmin steps leave every latch metastable without the
+* nodesets, so each run checks the states.
+.param pinned=0 state2=0 state1=0 state0=0
+.if (pinned == 1)
+.nodeset v(xdut.xc2.srq)={state2*vdd}  v(xdut.xc2.srqb)={(1-state2)*vdd}
+.nodeset v(xdut.xc1.srq)={state1*vdd}  v(xdut.xc1.srqb)={(1-state1)*vdd}
+.nodeset v(xdut.xc0.srq)={state0*vdd}  v(xdut.xc0.srqb)={(1-state0)*vdd}
+.endif
 .option method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
@@ -60,14 +73,67 @@ save xdut.xc2.sn xdut.xc2.sp xdut.xc1.sn xdut.xc1.sp xdut.xc0.sn xdut.xc0.sp
 * Search state stays in the const plot and crosses from each transient as a string,
 * because every tran opens a new plot. Steps up to 20 ps moved no threshold of the
 * extracted core by more than one bisection step, and take a third less time.
-tran 5p 1.5n 0 20p
-if length(time) < 10
-  quit 1
+
+* first run, repeated once if the latches are metastable
+* Without mismatch the operating point is symmetric and gmin stepping leaves
+* every SR latch metastable. The run is then repeated with the latches held at
+* the decisions of a level just above the middle threshold (0 1 1).
+let attempt = 0
+while attempt < 2
+  tran 5p 1.5n 0 20p
+  if length(time) < 10
+    quit 1
+  end
+  let latched = vector(3)
+  let latched[0] = abs(v(xdut.xc2.srq)[0] - v(xdut.xc2.srqb)[0])
+  let latched[1] = abs(v(xdut.xc1.srq)[0] - v(xdut.xc1.srqb)[0])
+  let latched[2] = abs(v(xdut.xc0.srq)[0] - v(xdut.xc0.srqb)[0])
+  if vecmin(latched) ge 1.6 * vhalf
+    break
+  end
+  if attempt > 0
+    echo "SR latches metastable at the first operating point"
+    quit 1
+  end
+  echo "SR latches metastable at the first operating point, held at 0 1 1"
+  setplot const
+  destroy all
+  alterparam pinned=1
+  alterparam state2=0
+  alterparam state1=1
+  alterparam state0=1
+  reset
+  option gminfactor=1000
+  let attempt = attempt + 1
 end
+let state2 = v(xdut.xc2.srq)[0] gt vhalf
+let state1 = v(xdut.xc1.srq)[0] gt vhalf
+let state0 = v(xdut.xc0.srq)[0] gt vhalf
+set states = ( "$&state2" "$&state1" "$&state0" )
 let span = mean(v(xdut.t7) - v(xdut.t5))
 set spans = "$&span"
+
+* This run is also the first search step of comparator 1, whose ideal level is 0.
+let last = length(time) - 1
+let out2 = v(xdut.xc2.srq)[last]
+let out1 = v(xdut.xc1.srq)[last]
+let out0 = v(xdut.xc0.srq)[last]
+set zero = ( "$&out2" "$&out1" "$&out0" )
 setplot const
 destroy all
+
+* later operating points start from the first one's latch states
+alterparam pinned=1
+alterparam state2=$states[1]
+alterparam state1=$states[2]
+alterparam state0=$states[3]
+reset
+option gminfactor=1000 reltol=2e-4
+let pin = vector(3)
+let pin[0] = $states[1]
+let pin[1] = $states[2]
+let pin[2] = $states[3]
+
 let ideal = vector(3)
 let ideal[0] = $spans
 let ideal[1] = 0
@@ -111,19 +177,31 @@ while k < 3
   while hi - lo > 0.0007
     let plus = 0.575 + mid / 2
     let minus = 0.575 - mid / 2
-    alter vyp dc = $&plus
-    alter vyn dc = $&minus
-    tran 5p 1.5n 0 20p
-    if length(time) < 10
-      quit 1
+    if k eq 1 and first lt 0
+      set outs = ( $zero )
+    else
+      alter vyp dc = $&plus
+      alter vyn dc = $&minus
+      tran 5p 1.5n 0 20p
+      if length(time) < 10
+        quit 1
+      end
+      let latched = vector(3)
+      let latched[0] = (v(xdut.xc2.srq)[0] - v(xdut.xc2.srqb)[0]) * (2 * pin[0] - 1)
+      let latched[1] = (v(xdut.xc1.srq)[0] - v(xdut.xc1.srqb)[0]) * (2 * pin[1] - 1)
+      let latched[2] = (v(xdut.xc0.srq)[0] - v(xdut.xc0.srqb)[0]) * (2 * pin[2] - 1)
+      if vecmin(latched) < 1.6 * vhalf
+        echo "SR latches not in the states of the first operating point"
+        quit 1
+      end
+      let last = length(time) - 1
+      let out2 = v(xdut.xc2.srq)[last]
+      let out1 = v(xdut.xc1.srq)[last]
+      let out0 = v(xdut.xc0.srq)[last]
+      set outs = ( "$&out2" "$&out1" "$&out0" )
+      setplot const
+      destroy all
     end
-    let last = length(time) - 1
-    let out2 = v(xdut.xc2.srq)[last]
-    let out1 = v(xdut.xc1.srq)[last]
-    let out0 = v(xdut.xc0.srq)[last]
-    set outs = ( "$&out2" "$&out1" "$&out0" )
-    setplot const
-    destroy all
     let outv = vector(3)
     let outv[0] = $outs[1]
     let outv[1] = $outs[2]
