@@ -22,9 +22,19 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner loop and its spectrum plot
+# The corner's own supply is passed with --at so that every loop row shares one
+# run, as the 1.08 V row would otherwise add a second loop run at this corner.
+# The plot is made whatever the rows read, and the target then fails if
+# signoff sim did.
+SIM_VDD = $(shell $(PYTHON) -c "import tomllib; corners = tomllib.load(open('signoff/iron_delta.limits.toml', 'rb'))['corner']; print(next((float(c['vdd']) for c in corners if c['name'] == '$(CORNER)'), ''))")
+SIM_RUN = $(SIMDIR).loop/spec/loop/$(CORNER)_vdd_$(SIM_VDD)
+
 sim: setup layout
-	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
-	$(PYTHON) doc/plot_spectrum.py $(SIMDIR).loop/spec/loop/$(CORNER)/loop_wave.txt doc/loop_spectrum_$(CORNER).png
+	$(if $(SIM_VDD),,$(error there is no corner $(CORNER) in signoff/iron_delta.limits.toml))
+	status=0; \
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --at vdd=$(SIM_VDD) || status=1; \
+	$(PYTHON) doc/plot_spectrum.py $(SIM_RUN)/loop_wave.txt doc/loop_spectrum_$(CORNER).png || exit 1; \
+	exit $$status
 
 # one bench at one corner: make bench BENCH=ota CORNER=slow_cold
 bench: layout
