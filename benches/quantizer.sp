@@ -284,14 +284,19 @@ let tdel[5] = t
 * last crossing before that edge, and starts at the step's midpoint. For a
 * first-order response the crossing halfway (a delay) comes at ln 2 times this.
 * The halfway point is not used because the reset holds op - on near zero until
-* about 0.4 ns after the falling edge, so it does not start from its settled
-* value, and the crossing of the trip level is missing on some steps.
+* about 0.3 ns after the falling edge, so it does not start from its settled
+* value, and the crossing of the trip level is missing on some steps. A step that
+* moves op - on by less than 1 mV is left out, which a StrongARM offset can
+* cause, but each comparator must keep one of its two.
 let diff2 = v(xdut.xc2.op) - v(xdut.xc2.on)
 let diff1 = v(xdut.xc1.op) - v(xdut.xc1.on)
 let diff0 = v(xdut.xc0.op) - v(xdut.xc0.on)
 compose lagstart values 8.44n 14.69n 27.19n 33.44n 45.94n 52.19n
 compose lagunit values 2 2 1 1 0 0
 let tlag = vector(6)
+let read2 = 0
+let read1 = 0
+let read0 = 0
 let k = 0
 while k < 6
   let begin = lagstart[k]
@@ -317,12 +322,15 @@ while k < 6
     let mark = opening + (1 - exp(-1)) * (closing - opening)
     meas tran t when diff0=$&mark cross=last from=$&begin to=$&edge
   end
-  if t < 0 or abs(closing - opening) < 1m
-    let missing = missing + 1
+  if t > 0 and abs(closing - opening) ge 1m
+    let tlag[k] = t - begin - 25p
+    let read2 = read2 + (lagunit[k] eq 2)
+    let read1 = read1 + (lagunit[k] eq 1)
+    let read0 = read0 + (lagunit[k] eq 0)
   end
-  let tlag[k] = t - begin - 25p
   let k = k + 1
 end
+let missing = missing + (read2 eq 0) + (read1 eq 0) + (read0 eq 0)
 
 * supply current over whole periods
 let idd = -1

@@ -251,3 +251,53 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
        layout (C_T 1.259 pF at tt), and the Gm-C's degeneration resistor
        is 10% smaller for k2 = 1.007 (design notes 1.7).
      - gmc bench (c_t_pf, gm_t_ct_100)
+
+4. Review of the second drawing of the quantizer core
+=====================================================
+
+The first drawing of the quantizer core passed DRC and LVS but missed the
+decision time as extracted at the slow corners, because its channel router
+took every net out to a Metal4 track and back. The plan for a hand-placed
+second drawing was reviewed against the first drawing's extracted netlist
+and stage times at slow_cold. The table gives the three findings, numbered
+after those of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The wiring budget named five nets, but the rising decision passes
+       ten. With the others left as drawn, the decision took 1.12 to
+       1.15 ns at slow_cold, and the retiming latches loaded clki with
+       about two thirds of its gate.
+     - serious
+     - Every net on the rising path has a budget, the stacked devices share
+       their diffusion, and the retiming latches take clkr from a buffer
+       stage of their own. The extracted decision time is 0.846 ns at
+       slow_cold against 0.795 ns on the schematic (design notes 1.9).
+     - quantizer bench in signoff/qcore.toml at every corner, and the
+       wiring table of layout/wiring.py in design notes 1.9
+   * - 13
+     - A layout fault made as a detour of one StrongARM output adds 15 to
+       58 ps, which a row with 0.1 ns of margin does not catch.
+     - serious
+     - The planted fault runs sn and sp side by side at minimum Metal1
+       spacing, over a length chosen to add at least twice the margin
+       left at slow_cold (design notes 1.9).
+     - the fault sn_sp_parallel in signoff/qcore.toml, which must fail
+       spec:decision_time
+   * - 14
+     - The preamplifier's lag cannot meet its 60 ps budget, and the loop
+       delay given to the model left it out.
+     - serious
+     - The quantizer bench prints the lag at every corner (lag_ns), and
+       the model takes the lag of its own quantizer run as a first-order
+       pole on y ahead of the sampler (tau_pre).
+     - quantizer bench (lag_ns), model block run (lag), loop bench (row
+       model_agreement)

@@ -873,7 +873,7 @@ def picture():
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     box = layout.top_cell().dbbox()
-    width = 1000
+    width = 700
     view.save_image_with_options(PNG, width, int(width * box.height() / box.width()) + 1, 0, 0, 0, box, False)
 
 
