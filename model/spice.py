@@ -51,8 +51,12 @@ def run(body, folder, name, header, netlist, minutes=30):
     """Runs title, header, netlist and body as one deck in folder; returns the log's text."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, f"{name}.sp")
+    # The corner's parameters are stated again after the body, because ngspice keeps the
+    # last .param of a name and a deck's own default (tone_phase) would win.
+    with open(header) as stream:
+        corner = "".join(line for line in stream if line.lower().startswith(".param "))
     with open(deck, "w") as stream:
-        stream.write(f"* {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
+        stream.write(f"* {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{corner}.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except FileNotFoundError:

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from model.spice import SpiceError, body, check, figures
+from model.spice import SpiceError, body, check, figures, run
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -49,3 +49,13 @@ def test_body_drops_title_and_end_and_roots_includes(tmp_path):
     text = body(str(deck))
     assert "title line" not in text and ".end" not in text.split("\n")
     assert f'.include "{tmp_path}/ip/int1.spice"' in text
+
+
+def test_corner_parameters_win_over_a_decks_default(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param level=2\n")
+    netlist.write_text("* no cells\n")
+    deck = (".param level = 0\nv1 a 0 {level}\nr1 a 0 1k\n.control\nop\nlet found = v(a)\n"
+            'echo "level_v = $&found"\n.endc\n')
+    log = run(deck, str(tmp_path / "run"), "probe", str(header), str(netlist), minutes=1)
+    assert figures(log, ["level_v"], "probe") == {"level_v": pytest.approx(2.0)}
