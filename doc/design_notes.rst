@@ -667,6 +667,22 @@ The failures met on the way are listed below.
      - The new core's y wiring and comparator inputs.
      - The Gm-C's degeneration resistor from 10.5 to 11.8 um, k2 0.995 at
        tt (``signoff sim signoff/iron_delta.toml gmc`` at commit 8193805).
+   * - Nominal threshold runs started with every SR latch at 0.681 V and
+       d and db both high.
+     - Without mismatch the core is symmetric, and gmin stepping stopped on
+       the metastable state.
+     - benches/thresholds.sp detects it and repeats the run with the
+       latches held by nodesets. The nominal d1 and d0 moved by +0.47 and
+       +0.94 mV, the samples not at all.
+   * - The gmc bench spent half its 3.9 CPU minutes on a 200 ns transient.
+     - It read a DC supply current at a 0.1 ns print step.
+     - The current is read at the operating point (1.4 CPU minutes).
+   * - ``make sim`` ran the typical loop twice and made no plot while a row
+       was open.
+     - ``--corner tt`` also ran the 1.08 V run of sndr_lowrc_low_supply,
+       and the plot waited for every row.
+     - One run at the corner's own supply (``--at vdd=``), and the plot is
+       made whatever the rows read (tests/test_makefile.py).
    * - The first planted fault, a 340 um meander of sn and sp, left
        decisions undone at the slow corners and moved a trip point by
        41 mV at tt.
@@ -682,19 +698,121 @@ run of the tt deck shows why: the reset opens about 0.3 ns after the falling
 clock edge and kicks op - on by about 10 mV, and op - on then settles with a
 tail of about 0.5 ns. This is recorded here and not fixed. The model takes
 the lag of its own quantizer run, where y steps at 0.55 T as DAC2 does in
-the loop, as a first-order pole on y (0.372 ns at tt on the first drawing,
-commit 3ed4003). The loop delay with the lag then reads 0.54 T from the d
-delay plus 0.12 T from the lag, 0.66 T in all at tt, against the 0.55 T
-that sets c1 and k0.
+the loop, as a first-order pole on y ahead of the sampler. The loop delay
+with the lag included is given below in periods, from ``signoff sim
+signoff/iron_delta.toml model`` at commit fd63bd8 (tau is the block run's
+d delay, tau_pre the lag). c1 and k0 stay set for 0.55 T.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - tau
+     - tau_pre
+     - Sum
+   * - tt
+     - 0.531
+     - 0.070
+     - 0.601
+   * - slow_cold
+     - 0.547
+     - 0.095
+     - 0.642
+   * - slow_hot
+     - 0.547
+     - 0.106
+     - 0.653
+   * - fast_hot
+     - 0.522
+     - 0.065
+     - 0.587
+
+The loop was run with the drawn core at each corner, tone phase 0, with
+``signoff sim signoff/iron_delta.toml loop`` at commit fd63bd8 (tt and
+slow_cold) and with scratch copies of the loop deck that take the tone's
+phase from the corner (slow_hot and fast_hot, the same commit). Four records
+that differ only in the tone's phase (0, 6.75, 14.85 and 22.95 degrees)
+were run at slow_hot and fast_hot with the drawn core, and at slow_hot with
+the schematic core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40 20
+
+   * - Corner
+     - Core
+     - Records, dB
+     - Mean, dB
+   * - slow_hot
+     - schematic
+     - 45.87, 47.27, 44.83, 49.96
+     - 46.98
+   * - slow_hot
+     - drawn
+     - 46.91, 42.20, 40.01, 44.91
+     - 43.51
+   * - fast_hot
+     - drawn
+     - 48.05, 45.22, 48.36, 49.25
+     - 47.72
+
+At phase 0 the drawn core reads 44.94 dB at tt (model gap 4.95 dB),
+48.61 dB at slow_cold (0.67 dB), 46.91 dB at slow_hot (0.15 dB) and
+48.05 dB at fast_hot (3.58 dB), so model_agreement is met at every corner
+with the CI's record. The drawn core misses both goals at slow_hot: it
+costs 3.5 dB of the four-record mean against the schematic core, where at
+most 1 dB was the goal, and its worst record reads 40.0 dB against 42 dB.
+Every drawn record lies below the model's mean (by 0.15 to 7.05 dB at
+slow_hot), while the schematic core's lie on both sides of it. The block
+figures that the model takes (thresholds, decision time, d delay and lag)
+move by less than that would explain. The trip points are the same on
+both cores (-4.9, 0.2 and 4.9 mV on the schematic and -3.0, 0.7 and
+4.5 mV as extracted at slow_hot), so the loss is not a threshold error. It
+is not located, and no attempt on it was made in this drawing. It stays in
+signoff/pending as a goal of the project's own.
+
+The loop bench first could not take the tone's phase from the corner: the
+deck's own ``.param tone_phase = 0`` came after the corner's header, and
+ngspice keeps the last .param of a name without a warning. model/spice.py
+now states the corner's parameters again after the deck.
+
+CI time is the other goal missed. A loop run takes about 20 CPU minutes
+with the drawn core (80.3 CPU minutes for the four runs of the tt and
+slow_cold command above), and a schematic-core run took about 11 minutes
+of wall time on the same loaded machine against 22 for a drawn-core one,
+because Magic extracts each finger as its own device (504 MOS instances in
+the core against 279 in its schematic). Three attempts were made on the
+benches' time, each measured on the same machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - 1. The compact core (this section)
+     - The quantizer bench took 18.4 CPU minutes for its four corners, where
+       its run folders took 7.9 to 8.3 minutes each in the CI run of
+       b6df9e7. A loop run takes about 20 CPU minutes, where its folders
+       took 24.5 to 30.2 minutes in that run.
+   * - 2. The thresholds bench holds the first run's latch states by
+       nodesets and starts gmin stepping at 1e-5 S, and the gmc bench reads
+       its idle current from the operating point
+     - 1.07 CPU minutes a threshold sample against 2.9 (two samples on the
+       drawn core, ``signoff sim ... thresholds --samples 2``), 1.4 CPU
+       minutes a gmc corner against 3.9, figures unchanged.
+   * - 3. Simulator settings on a 150 ns part of the slow_hot loop deck
+       (scratch runs side by side) and on the quantizer's timing run
+     - reltol 2e-3 saved 10%, a 100 ps maximum step 13%, trtol 10 6%,
+       KLU 8% (on the timing run). None halves the run, and none was kept.
 
 2. Budgets not met
 ==================
 
-The rows of the specification that are built are met as listed in the
-README, with the quantizer core extracted, except the decision time at the
-slow corners and model_agreement at fast_hot (section 1.8). Three block
-budgets of the plan are not met either. None of them is a row, and the
-loop converts at every corner with them.
+Every row of the specification is met as listed in the README, with the
+quantizer core extracted. Three block budgets of the plan are not met.
+None of them is a row, and the loop converts at every corner with them.
 
 .. list-table::
    :header-rows: 1
@@ -704,30 +822,29 @@ loop converts at every corner with them.
      - Figure
      - Note
    * - d changes within 100 ps of the falling clock edge
-     - 143 ps at slow_cold on the schematic (CI run of commit 3f096c3),
-       241 ps at the slow corners as extracted (quantizer bench)
+     - 178 ps at slow_cold and 177 ps at slow_hot as extracted, 115 ps at
+       tt (quantizer bench at commit fd63bd8)
      - The rising output waits for the second clock stage and a PMOS stack
-       into the d line. The loop delay reads 0.518 to 0.530 T on the
-       schematic (CI run of commit 3f096c3) and 0.525 to 0.570 T with the
-       extracted core (section 1.7), against a 0.55 T budget.
+       into the d line. The loop delay reads 0.526 to 0.546 T with the
+       drawn core (section 1.9), against a 0.55 T budget.
    * - Preamplifier lag at most 60 ps
-     - about 180 ps at tt with the earlier 9 kOhm loads (scratch
-       transient), not measured since
-     - The loads are now 3.5 kOhm at twice the current, against about
-       50 fF of wiring on op and on. Their product, 0.18 ns, is an
-       estimate and not a measured lag.
+     - 0.82 to 1.23 ns as a time constant (quantizer bench, lag_ns), 0.065
+       to 0.106 T in the model's own run
+     - The reset opens late and kicks op - on, and op - on settles with a
+       slow tail (section 1.9).
    * - Gm-C trim over plus or minus 50% of the bias
-     - Gm moves by -16.7% and +5.6% at tt (gmc bench, gm_min_us and
+     - Gm moves by -16.0% and +5.3% at tt (gmc bench, gm_min_us and
        gm_max_us)
      - The degenerated pair in weak inversion follows the bias at about
-       0.15 of its rate. At slow_hot Gm is 50.0 uS at the mid code and
-       53.3 uS at code 111, short of the 59.2 uS that k2 = 1 asks.
+       0.15 of its rate. At slow_hot Gm is 47.1 uS at the mid code and
+       50.2 uS at code 111, short of the 60.8 uS that k2 = 1 asks there.
 
 The gmc bench prints Gm T / C_T at codes 000, 100 and 111, with C_T the
 capacitance of one side of the summing node (C_A1 and the extracted
 quantizer core). The plan needs 0.146 at the mid code (k2 = 1). The table
 gives the figures of ``signoff sim signoff/iron_delta.toml gmc`` at the
-four corners with qcore's layout key.
+four corners with the drawn core of section 1.9 and the re-trimmed
+degeneration (commit 8193805).
 
 .. list-table::
    :header-rows: 1
@@ -740,31 +857,31 @@ four corners with qcore's layout key.
      - 111
      - Gm at 100, uS
    * - tt
-     - 1.259
+     - 1.197
      - 0.122
-     - 0.147
-     - 0.155
-     - 59.2
+     - 0.145
+     - 0.153
+     - 55.6
    * - slow_cold
-     - 1.363
-     - 0.110
-     - 0.132
-     - 0.140
-     - 57.5
+     - 1.301
+     - 0.109
+     - 0.130
+     - 0.138
+     - 54.0
    * - slow_hot
-     - 1.362
-     - 0.095
-     - 0.115
-     - 0.122
-     - 50.0
+     - 1.301
+     - 0.094
+     - 0.113
+     - 0.121
+     - 47.1
    * - fast_hot
-     - 1.157
-     - 0.136
-     - 0.162
-     - 0.169
-     - 59.9
+     - 1.096
+     - 0.137
+     - 0.161
+     - 0.168
+     - 56.4
 
-At slow_hot even code 111 leaves k2 at 0.84. The trim's range is left as
+At slow_hot even code 111 leaves k2 at 0.83. The trim's range is left as
 it is until the whole specification is built.
 
 3. Loss budget of the loop

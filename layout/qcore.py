@@ -254,18 +254,8 @@ def connect(cell, x, pins, low="m2", high="m3"):
     vwire(cell, high, x, min(ys), max(ys))
 
 
-def gate_bar(cell, placed, extra=()):
-    y, xs = placed.pin("gate")
-    xs = list(xs) + list(extra)
-    left, right = min(xs), max(xs)
-    if right - left < 0.43:
-        middle = (left + right) / 2
-        left, right = middle - 0.215, middle + 0.215
-    hwire(cell, "m2", y, left, right)
-    return y, xs
-
-
-def strip_bar(cell, placed, name, extra=()):
+def pin_bar(cell, placed, name, extra=()):
+    """The Metal2 bar over a pin's vias, stretched to reach extra x positions."""
     y, xs = placed.pin(name)
     xs = list(xs) + list(extra)
     left, right = min(xs), max(xs)
@@ -435,11 +425,10 @@ def cluster(cell, at):
     at["xr10"], at["xr20"] = mirrored(cell, Mos(PMOS, 0.3, 0.13, 1, tied="even"), 11.59, y)
     pmos_row(cell, -edge, edge, y, 2, [at[n] for n in ("xr2", "xr12", "xr1", "xr11", "xr6", "xr16", "xr9", "xr19", "xr10", "xr20")])
 
-    wiring(cell, at, ys)
+    wiring(cell, at)
 
 
-def wiring(cell, at, ys):
-    d = at
+def wiring(cell, d):
 
     def half(sign):
         s = sign
@@ -521,7 +510,7 @@ def wiring(cell, at, ys):
 
         # keeper clocks straight to their Metal4 lines
         for device in (xr7, xr9):
-            y, xs = gate_bar(cell, device)
+            y, xs = pin_bar(cell, device, "gate")
             stack(cell, xs[0], y, "m2", "m4")
 
     both(half)
@@ -584,7 +573,7 @@ def edges(cell, at):
         signal, reference = (at["xm2"], at["xm3"]) if left else (at["xm1"], at["xm4"])
 
         # inn / inp out to the slice's edge on Metal4
-        y, xs = gate_bar(cell, signal)
+        y, xs = pin_bar(cell, signal, "gate")
         stack(cell, xs[0], y, "m2", "m3")
         vwire(cell, "m3", xs[0], y, INPUT_Y)
         stack(cell, xs[0], INPUT_Y, "m3", "m4")
@@ -592,7 +581,7 @@ def edges(cell, at):
         ports.append(("inn" if left else "inp", "m4", sign * (HALF - 0.3), INPUT_Y))
 
         # refp / refn down to the ladder on Metal5
-        y, xs = gate_bar(cell, reference, [sign * 4.6])
+        y, xs = pin_bar(cell, reference, "gate", [sign * 4.6])
         stack(cell, sign * 4.6, y, "m2", "m3")
         vwire(cell, "m3", sign * 4.6, y, REF_Y)
         stack(cell, sign * 4.6, REF_Y, "m3", "m4")
@@ -659,7 +648,7 @@ def unit_cell():
     pmos = Mos(PMOS, 3, 0.13, 2)
     switches = {}
     for sign in (-1, 1):
-        switches[sign] = (Placed(cell, nmos, sign * D_X - 0.405 if sign < 0 else D_X - 0.405, low, flip=sign > 0),
+        switches[sign] = (Placed(cell, nmos, sign * D_X - 0.405, low, flip=sign > 0),
                           Placed(cell, pmos, sign * D_X - 0.66, high, flip=sign > 0))
     tap(cell, NMOS, -HALF - 0.4, HALF + 0.4, low)
     pmos_row(cell, -HALF - 0.4, HALF + 0.4, high, 4, [p for pair in switches.values() for p in pair[1:]])
@@ -683,7 +672,7 @@ def unit_cell():
         hwire(cell, "m2", y, xs[0], sign * 10.5)
         stack(cell, sign * 10.5, y, "m2", "m4")
         rect(cell, "m4", sign * 10.5 - 0.19, VREFN_Y - 0.1, sign * 10.5 + 0.19, y + 0.19)
-        y, xs = strip_bar(cell, p, "even")
+        y, xs = pin_bar(cell, p, "even")
         x = xs[0] if sign < 0 else xs[-1]
         stack(cell, x, y, "m2", "m3")
         vwire(cell, "m3", x, y, VREFP_Y)

@@ -90,18 +90,19 @@ The blocks and their files are listed below.
 | ip/dac1.spice | three 33.3 uA PMOS units with static cascodes, full-swing switches and NOR-latch drivers |
 | ip/bias.spice | mirror bank from IBIAS |
 | ip/modulator.spice | the whole modulator |
-| layout/qcore.py | the drawn quantizer core (three comparators, ladder, DAC2, clock buffers) from the PDK's PCells |
+| layout/qcore.py | the drawn quantizer core, hand placed from the PDK's PCells (three comparators, ladder, DAC2, clock buffers) |
+| layout/wiring.py | the extracted core's wiring capacitance against its budgets |
 | rtl/decimator.sv | polyphase sinc-cubed decimator by 4, d[2:0] captured on both edges of clk160, 9-bit words at 80 MS/s |
 | flow/ | the decimator through the PDK's stock OpenROAD flow at 160 MHz, slow and fast corners, 5% derate |
 | model/loop.py | state-space model of the loop, stepped exactly with the matrix exponential |
 | model/blocks.py, benches/model/ | block runs that give the model its parameters at a corner |
 
-The quantizer core is drawn. It passes DRC and LVS, and the modulator's
+The quantizer core is drawn by hand: every device sits at a coordinate of
+the floorplan and every net is drawn as explicit segments (doc/design_notes.rst,
+section 1.9). It takes 11,425 um2, passes DRC and LVS, and the modulator's
 quantizer, thresholds, gmc and loop benches simulate it as extracted
-(qcore's layout key in signoff/iron_delta.toml). Its decision time is met
-at tt and fast_hot, not yet at the slow corners (doc/design_notes.rst,
-sections 1.6 and 1.7). Wire loads between the blocks are estimates in
-ip/modulator.spice.
+(qcore's layout key in signoff/iron_delta.toml). Wire loads between the
+blocks are estimates in ip/modulator.spice.
 
 ![The drawn quantizer core](doc/qcore_layout.png)
 
