@@ -22,56 +22,67 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone beside shared/, empty HOME) of commit b6df9e7 (2026-12-20, 70 minutes on 8 cores and 376 CPU minutes, verdict SIGNOFF OPEN for both configurations). The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum over the corners.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone beside shared/, empty HOME) of commit ebe9685 (2026-12-21, 53 minutes on 8 cores and 296 CPU minutes, verdict SIGNOFF PASS for both configurations). The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| decision_time | <= 1.1 ns | 1.257 ns | slow_cold | extracted | open: met at tt (0.664 ns) and fast_hot (0.510 ns), missed at slow_hot (1.232 ns) and slow_cold |
-| threshold_error | <= 30 mV | 20.4 mV | tt, worst of 30 samples | extracted | met |
+| decision_time | <= 1.1 ns | 0.846 ns | slow_cold | extracted | met (0.469 ns at tt, 0.810 ns at slow_hot, 0.349 ns at fast_hot) |
+| threshold_error | <= 30 mV | 19.0 mV | tt, worst of 30 samples | extracted | met |
 | ota_ugf | >= 250 MHz | 508 MHz | slow_hot | schematic | met |
 | ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
 | ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | schematic | met |
-| gm_cm_pm | >= 45 deg | 51.5 deg | fast_hot | schematic, loaded by the extracted core | met |
+| gm_cm_pm | >= 45 deg | 51.2 deg | fast_hot | schematic, loaded by the extracted core | met |
 | psr | >= 40 dB | 46.87 dB | tt, worst of 30 samples | schematic | met |
 | psr_stretch | >= 50 dB | 46.87 dB | tt, worst of 30 samples | schematic | missed (stretch, gates nothing) |
-| sndr_typical | >= 40 dB | 45.2 dB | tt | extracted core in the loop | met |
-| sndr | >= 40 dB | 42.3 dB | slow_hot | extracted core in the loop | met |
-| power | <= 10 mW | 4.91 mW | tt | extracted core in the loop | met |
-| model_agreement | <= 5 dB | 6.94 dB | fast_hot | model against the transistor loop | open: 4.65 dB at tt, 1.83 dB at slow_cold and 4.48 dB at slow_hot, missed at fast_hot after three recorded attempts |
-| model_sndr | >= 46 dB | 47.5 dB | slow_hot | model, worst of 8 draws | met |
-| model_sndr_stretch | >= 50 dB | 47.5 dB | slow_hot | model, worst of 8 draws | missed (stretch, gates nothing) |
+| sndr_typical | >= 40 dB | 44.9 dB | tt | extracted core in the loop | met |
+| sndr | >= 40 dB | 44.9 dB | tt | extracted core in the loop | met |
+| power | <= 10 mW | 4.78 mW | tt | extracted core in the loop | met |
+| model_agreement | <= 5 dB | 4.95 dB | tt | model against the transistor loop | met (0.67 dB at slow_cold, 0.15 dB at slow_hot, 3.58 dB at fast_hot) |
+| model_sndr | >= 46 dB | 47.4 dB | slow_hot | model, worst of 8 draws | met |
+| model_sndr_stretch | >= 50 dB | 47.4 dB | slow_hot | model, worst of 8 draws | missed (stretch, gates nothing) |
 | decimator_bench | 0 mismatches | 0 | logic | Icarus, the model's bitstream | met |
 | decimator_reset | 0 unknown outputs | 0 | logic | Icarus | met |
 | flow_setup | >= 0 ns | 0.647 ns | slow and fast, 5% derate | routed decimator | met |
 | flow_hold | >= 0 ns | 0.094 ns | slow and fast, 5% derate | routed decimator | met |
 | flow_violations | 0 | 0 | | routed decimator | met |
 
-The decision time was met on the schematic core (0.800 ns at slow_cold, CI run of commit 3f096c3). As extracted it misses at the slow corners after three recorded attempts and stays in signoff/pending (doc/design_notes.rst, section 1.6). The transistor record at fast_hot lies 6.94 dB under the mean of 32 model records, so model_agreement stays in signoff/pending with its three attempts (design notes, section 1.8). The model's own SNDR meets its row at every corner. Three planted faults are caught in the same run: the OTA's Miller capacitors cut to a quarter (ota_pm), the Gm-C's input divider at 2/3 instead of 1/3 (model_sndr) and the decimator's two phases swapped (decimator_bench). The layout fault waits for a drawn core that meets decision_time. The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
+The decision time is met as extracted at every corner, within 7% of the schematic's (doc/design_notes.rst, section 1.9). Four planted faults are caught in the same run: the OTA's Miller capacitors cut to a quarter (ota_pm), the Gm-C's input divider at 2/3 instead of 1/3 (model_sndr), the decimator's two phases swapped (decimator_bench), and sn and sp of one comparator run side by side in Metal1 for 64 um (decision_time in signoff/qcore.toml, 1.402 ns at slow_cold). The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| sndr_lowrc_low_supply | >= 40 dB | 47.2 dB | fast_hot process, R and C, at 1.08 V | met |
-| sndr_mismatch | >= 40 dB | 47.8 dB | tt, worst of 2 samples | met |
-| sndr_mismatch_slow | >= 40 dB | 42.4 dB | slow_cold, worst of 2 samples | met |
-| dac1_transition | <= 0.2% | 0.043% | slow_hot | met |
+| sndr_lowrc_low_supply | >= 40 dB | 46.3 dB | fast_hot process, R and C, at 1.08 V | met |
+| sndr_mismatch | >= 40 dB | 47.7 dB | tt, worst of 2 samples | met |
+| sndr_mismatch_slow | >= 40 dB | 43.6 dB | slow_cold, worst of 2 samples | met |
+| dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
 | dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
-| psr_corners | >= 40 dB | 43.70 dB | slow_hot, nominal | met |
+| psr_corners | >= 40 dB | 43.69 dB | slow_hot, nominal | met |
 
 The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to d, in periods, and the model column is the mean of 32 model records from the block runs that the loop bench makes at its corner).
 
 | Corner | SNDR | Model mean | x1 peak | y peak | Loop delay | Power |
 |---|---|---|---|---|---|---|
-| tt | 45.2 dB | 49.9 dB | 0.469 V | 0.400 V | 0.538 T | 4.91 mW |
-| slow_cold | 45.9 dB | 47.8 dB | 0.339 V | 0.346 V | 0.570 T | 3.72 mW |
-| slow_hot | 42.3 dB | 46.8 dB | 0.317 V | 0.331 V | 0.559 T | 3.87 mW |
-| fast_hot | 44.0 dB | 50.9 dB | 0.630 V | 0.488 V | 0.525 T | 6.19 mW |
-| fast_hot at 1.08 V | 47.2 dB | 51.3 dB | 0.486 V | 0.379 V | 0.538 T | 4.41 mW |
+| tt | 44.9 dB | 49.9 dB | 0.392 V | 0.405 V | 0.526 T | 4.78 mW |
+| slow_cold | 48.6 dB | 47.9 dB | 0.307 V | 0.391 V | 0.539 T | 3.64 mW |
+| slow_hot | 46.9 dB | 47.1 dB | 0.332 V | 0.371 V | 0.546 T | 3.77 mW |
+| fast_hot | 48.1 dB | 51.6 dB | 0.554 V | 0.472 V | 0.518 T | 6.04 mW |
 
-A single transistor record scatters by 2 to 3 dB with the tone's phase (design notes, sections 1.7 and 3). The long records of the model and the overload records are in the datasheet, section 4.
+A single transistor record scatters by 3 to 7 dB with the tone's phase (design notes, sections 1.9 and 3). Two goals of the redrawn core are not met and stay in signoff/pending as the project's own. Four records at slow_hot that differ only in the tone's phase read a mean of 43.5 dB with the drawn core against 47.0 dB with the schematic core, and their worst reads 40.0 dB, where the goals were at most 1 dB of loss and 42 dB. The cause is not located (design notes, section 1.9). The long records of the model and the overload records are in the datasheet, section 4.
 
-CI takes longer than it should. The run above took 70 minutes on 8 cores and 376 CPU minutes (bash's `times` at the end of .ci/run), against the 45 minutes and 200 CPU minutes it is meant to stay under, so on a machine with 2 cores it would not end within CI's 120 minutes. The nine loop runs dominate: each simulates the modulator with the extracted core for 288 periods (over 20 CPU minutes, read from the processes during the run) and then the blocks for the model (about 2.5 CPU minutes). The quantizer and thresholds benches were shortened for this run, with the same trip points and thresholds and decision times within 0.52 ps of the earlier decks (design notes, section 1.8). The compact redrawing of the quantizer core is the next step for the rest.
+CI takes longer than it should. The run above took 53 minutes on 8 cores and 296 CPU minutes (bash's `times` at the end of .ci/run), against the 45 minutes and 200 CPU minutes it is meant to stay under, so on a machine with 2 cores it would not end within CI's 120 minutes. The nine loop runs take about 20 CPU minutes each, because Magic extracts each finger of the core as its own device. The time of each bench in that run, read from its run folders (wall minutes of one run while the others shared the machine), is listed below.
 
-![Output spectrum at tt, CI run of commit 240ff87](doc/loop_spectrum_tt.png)
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| loop (with its block runs) | 9 | 17.3 to 22.0 |
+| quantizer, in each configuration | 4 | 6.7 to 7.8 |
+| thresholds | 30 | 1.4 to 1.9 |
+| model | 4 | 2.6 to 3.0 |
+| flow | 1 | 3.1 |
+| gmc | 4 | 0.9 to 1.5 |
+| dac1 | 4 | 1.2 to 1.3 |
+| psr | 34 | under 0.1 |
+| ota, decimator | 4, 1 | under 0.1 |
+
+![Output spectrum at tt, CI run of commit ebe9685](doc/loop_spectrum_tt.png)
 
 ## 2 Blocks
 
