@@ -525,6 +525,8 @@ end dummies. The retiming latches take clkr from a stage of their own
 (xb5, xb6), off clki, and their NMOS still take clkbi. The core takes
 11,425 um2 (27,823 um2 in the first drawing) and passes DRC and LVS in
 ``signoff run signoff/qcore.toml --only drc,lvs,pex`` at commit fd63bd8.
+signoff/qcore.toml ended SIGNOFF PASS in the CI run of commit ebe9685,
+with its planted fault caught.
 
 The decision time was run with ``signoff sim signoff/iron_delta.toml
 quantizer`` at commit fd63bd8, and on the schematic with a scratch
@@ -688,9 +690,11 @@ The failures met on the way are listed below.
        41 mV at tt.
      - Its 80 fF of coupling stalled the regeneration past the clock's
        falling edge.
-     - A single 64 um run, which reads 1.411 ns at slow_cold and 1.323 ns
-       at slow_hot (0.727 ns at tt, 0.538 ns at fast_hot), so it adds
-       0.565 ns where the core leaves 0.254 ns of margin.
+     - A single 64 um run. A scratch run of a near copy read 1.411 ns at
+       slow_cold, 1.323 ns at slow_hot, 0.727 ns at tt and 0.538 ns at
+       fast_hot, and the committed fault read 1.402 ns at slow_cold in the
+       CI run of commit ebe9685, so it adds 0.556 ns where the core leaves
+       0.254 ns of margin.
 
 The preamplifier's lag (lag_ns, the worst of six steps, a time constant)
 reads 0.8 to 1.2 ns, far from its R_L C of about 0.2 ns. A scratch timing
@@ -768,8 +772,35 @@ slow_hot), while the schematic core's lie on both sides of it. The block
 figures that the model takes (thresholds, decision time, d delay and lag)
 move by less than that would explain. The trip points are the same on
 both cores (-4.9, 0.2 and 4.9 mV on the schematic and -3.0, 0.7 and
-4.5 mV as extracted at slow_hot), so the loss is not a threshold error. It
-is not located, and no attempt on it was made in this drawing. It stays in
+4.5 mV as extracted at slow_hot), so the loss is not a threshold error.
+Scratch copies of the four slow_hot decks were run with the extracted
+netlist changed, to see where it comes from (none of them is kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 35 15
+
+   * - Extracted core
+     - Records, dB
+     - Mean, dB
+   * - As Magic extracts it, one device a finger (above)
+     - 46.91, 42.20, 40.01, 44.91
+     - 43.51
+   * - Parallel fingers merged into one device with ng, every capacitor
+       kept (loop delay 0.534 T, as on the schematic)
+     - 48.75, 40.60, 46.35, 42.05
+     - 44.44
+   * - As above, with every coupling capacitor moved to ground on both
+       sides
+     - 45.19, 48.58, 40.44, 47.26
+     - 45.37
+
+Merging the fingers brings the schematic's loop delay back and about 1 dB,
+and moving the couplings to ground about 1 dB more, which leaves 1.6 dB
+against the schematic core. Single records move by up to 8 dB between these
+variants (6.75 degrees: 42.20, 40.60 and 48.58 dB), so four records resolve
+the mean only to about 2 dB, and the 1 dB goal is below what they can show.
+No attempt to recover the loss was made in this drawing. It stays in
 signoff/pending as a goal of the project's own.
 
 The loop bench first could not take the tone's phase from the corner: the

@@ -133,14 +133,14 @@ A fresh machine needs the tools listed below, which the CI script checks.
 The make targets below set the project up and exercise it:
 
     make test     # installs the Python packages and runs the measurement tests
-    make sim      # draws the core, runs the typical-corner loop and writes doc/loop_spectrum_tt.png
+    make sim      # draws the core, runs the typical-corner loop once and writes doc/loop_spectrum_tt.png
     make layout   # draws build/layout/qcore.gds and writes doc/qcore_layout.png
     make qcore    # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
     make records  # model bench at every corner, then the long model records and their plots
     make overload # 1.2 FS burst for 1000 periods on transistors at tt, about 90 CPU minutes
     make flow     # the decimator through the OpenROAD flow
 
-`make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner,
+`make sim` took 20 minutes of wall time and 19.7 CPU minutes on a fresh clone of commit d0c395f with an empty HOME (mostly the loop at tt), and it makes its plot whatever the rows read. `make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner,
 `make crossed` runs the short block benches at the crossed corners of
 benches/crossed.toml (outside CI), and `make signoff` runs the modulator's
 sign-off. CI (.ci/run) draws the core, runs both configurations and prints its CPU time. Rows
