@@ -94,7 +94,7 @@ The blocks and their files are listed below.
 | ip/int1.spice | first integrator, R_in 5 kOhm and C1 0.456 pF around the OTA |
 | ip/gmc.spice | Gm-C second integrator, 1/3 divider, degenerated pair, folded output, CMFB, 3-bit bias trim |
 | ip/sumnet.spice | feedforward capacitors C_A1 (0.72 pF a side) |
-| ip/comparator.spice | preamplifier with reset, StrongARM, SR latch, retiming latch |
+| ip/comparator.spice | preamplifier with reset, StrongARM, SR latch, retiming latch on its own clock stage (clkr) |
 | ip/ladder.spice | 12-segment rppd threshold ladder |
 | ip/dac2.spice | 3 x 98 fF loop-delay compensation DAC onto y |
 | ip/qcore.spice | three comparators, ladder, DAC2 and clock buffers |
@@ -137,7 +137,7 @@ The make targets below set the project up and exercise it:
     make layout   # draws build/layout/qcore.gds and writes doc/qcore_layout.png
     make qcore    # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
     make records  # model bench at every corner, then the long model records and their plots
-    make overload # 1.2 FS burst for 1000 periods on transistors at tt, about 90 CPU minutes
+    make overload # 1.2 FS burst for 1000 periods on transistors at tt, 88 CPU minutes with the first drawing of the core
     make flow     # the decimator through the OpenROAD flow
 
 `make sim` took 20 minutes of wall time and 19.7 CPU minutes on a fresh clone of commit d0c395f with an empty HOME (mostly the loop at tt), and it makes its plot whatever the rows read. `make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner,
