@@ -800,8 +800,15 @@ and moving the couplings to ground about 1 dB more, which leaves 1.6 dB
 against the schematic core. Single records move by up to 8 dB between these
 variants (6.75 degrees: 42.20, 40.60 and 48.58 dB), so four records resolve
 the mean only to about 2 dB, and the 1 dB goal is below what they can show.
-No attempt to recover the loss was made in this drawing. It stays in
-signoff/pending as a goal of the project's own.
+One attempt to recover it is recorded. A scratch copy of the layout script
+drew the retiming latch with 4 um fingers (xr1 and xr2 with four fingers,
+xr3 and xr4 with two), which cuts the core's extracted devices by 72. It
+passed DRC and LVS (11,854 um2), read 0.843 ns at slow_cold and 0.807 ns at
+slow_hot with a d delay of 0.173 ns, and ran a loop record in 17 CPU minutes
+instead of about 20. The four slow_hot records read 43.97, 43.04, 39.34 and
+44.00 dB (mean 42.59 dB, loop delay 0.536 T), about 0.9 dB under the
+committed drawing, so it was not kept. The loss stays in signoff/pending as
+a goal of the project's own, with two attempts to go.
 
 The loop bench first could not take the tone's phase from the corner: the
 deck's own ``.param tone_phase = 0`` came after the corner's header, and
