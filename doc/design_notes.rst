@@ -800,20 +800,37 @@ and moving the couplings to ground about 1 dB more, which leaves 1.6 dB
 against the schematic core. Single records move by up to 8 dB between these
 variants (6.75 degrees: 42.20, 40.60 and 48.58 dB), so four records resolve
 the mean only to about 2 dB, and the 1 dB goal is below what they can show.
-One attempt to recover it is recorded. A scratch copy of the layout script
-drew the retiming latch with 4 um fingers (xr1 and xr2 with four fingers,
-xr3 and xr4 with two), which cuts the core's extracted devices by 72. It
-passed DRC and LVS (11,854 um2), read 0.843 ns at slow_cold and 0.807 ns at
-slow_hot with a d delay of 0.173 ns, and ran a loop record in 17 CPU minutes
-instead of about 20. The four slow_hot records read 43.97, 43.04, 39.34 and
-44.00 dB (mean 42.59 dB, loop delay 0.536 T), about 0.9 dB under the
-committed drawing, so it was not kept. The loss stays in signoff/pending as
-a goal of the project's own, with two attempts to go.
+Three attempts to recover it are recorded, each as a scratch copy of the
+layout script that passed DRC and LVS, with the four slow_hot records run
+through the loop bench (``signoff sim`` with a scratch configuration whose
+qcore layout is the scratch GDS, ``--at tone_phase=...``, at commit
+34269b7). None was kept, because none moves the mean by more than the
+records' own scatter.
 
-The loop bench first could not take the tone's phase from the corner: the
-deck's own ``.param tone_phase = 0`` came after the corner's header, and
-ngspice keeps the last .param of a name without a warning. model/spice.py
-now states the corner's parameters again after the deck.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 36 18
+
+   * - Attempt
+     - Records, dB
+     - Mean, dB
+   * - 1. Retiming latch with 4 um fingers (72 extracted devices fewer,
+       0.843 ns at slow_cold, 17 CPU minutes a loop record)
+     - 43.97, 43.04, 39.34, 44.00
+     - 42.59
+   * - 2. vrefn's riser 3 um further from the yp seam (vrefn to yp
+       2.38 to 0.08 fF, yp 29.2 to 28.2 fF)
+     - 49.42, 45.78, 39.38, 42.04
+     - 44.15
+   * - 3. As 2, with op and on reaching the reset switch on Metal4 1.4 um
+       above the StrongARM's crossings (op to sn 0.52 to 0.36 fF, on to sp
+       0.31 to 0.29 fF)
+     - 45.45, 45.74, 38.78, 42.59
+     - 43.14
+
+The best mean, 44.15 dB with attempt 2, is 2.8 dB under the schematic core,
+and every attempt has a record under 40 dB at 14.85 degrees. The loss stays
+in signoff/pending as a goal of the project's own with these figures.
 
 CI time is the other goal missed. A loop run takes about 20 CPU minutes
 with the drawn core (80.3 CPU minutes for the four runs of the tt and
