@@ -66,7 +66,7 @@ The loop bench prints more than its rows. Its figures at each corner, from the s
 | slow_hot | 46.9 dB | 47.1 dB | 0.332 V | 0.371 V | 0.546 T | 3.77 mW |
 | fast_hot | 48.1 dB | 51.6 dB | 0.554 V | 0.472 V | 0.518 T | 6.04 mW |
 
-A single transistor record scatters by 3 to 7 dB with the tone's phase (design notes, sections 1.9 and 3). Two goals of the redrawn core are not met and stay in signoff/pending as the project's own. Four records at slow_hot that differ only in the tone's phase read a mean of 43.5 dB with the drawn core against 47.0 dB with the schematic core, and their worst reads 40.0 dB, where the goals were at most 1 dB of loss and 42 dB. The cause is not located (design notes, section 1.9). The long records of the model and the overload records are in the datasheet, section 4.
+A single transistor record scatters by 3 to 7 dB with the tone's phase (design notes, sections 1.9 and 3). Two goals of the redrawn core are not met and stay in signoff/pending as the project's own. Four records at slow_hot that differ only in the tone's phase read a mean of 43.5 dB with the drawn core against 47.0 dB with the schematic core, and their worst reads 40.0 dB, where the goals were at most 1 dB of loss and 42 dB. Three recorded attempts on the layout read means of 42.6, 44.2 and 43.1 dB and were not kept, and four records resolve the mean only to about 2 dB (design notes, section 1.9). The long records of the model and the overload records are in the datasheet, section 4.
 
 CI takes longer than it should. The run above took 53 minutes on 8 cores and 296 CPU minutes (bash's `times` at the end of .ci/run), against the 45 minutes and 200 CPU minutes it is meant to stay under, so on a machine with 2 cores it would not end within CI's 120 minutes. The nine loop runs take about 20 CPU minutes each, because Magic extracts each finger of the core as its own device. The time of each bench in that run, read from its run folders (wall minutes of one run while the others shared the machine), is listed below.
 
