@@ -665,6 +665,14 @@ The failures met on the way are listed below.
        one such step.
      - Such steps are left out, and each comparator must keep one of its
        two.
+   * - A three-point lag on the 123 mV steps between comparators failed the
+       quantizer bench at every corner (measures not found, commit fd63bd8's
+       working tree, not committed).
+     - The reset opens each period, so op - on was still rising at the step
+       (28 mV of about 110 mV for xc1 at tt) and then overshot, which gave
+       a negative ratio.
+     - The six-step measure was kept, with the steps under 1 mV left out
+       (the row below).
    * - C_T fell from 1.259 to 1.197 pF at tt (gmc bench), so k2 read 1.058.
      - The new core's y wiring and comparator inputs.
      - The Gm-C's degeneration resistor from 10.5 to 11.8 um, k2 0.995 at
