@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 QCORE_GDS      := build/layout/qcore.gds
 QCORE_PNG      := doc/qcore_layout.png
 
-.PHONY: all setup test sim bench crossed signoff plots clean layout qcore model records overload datasheet flow
+.PHONY: all setup test sim bench crossed signoff plots clean layout qcore model records overload startup datasheet flow
 
 all: test
 
@@ -65,6 +65,10 @@ records: model
 # 1.2 FS overload for 1000 periods on transistors at tt, about an hour
 overload: layout
 	signoff sim benches/records.toml overload --corner tt
+
+# the loop at slow_cold, read 32 periods after a 10 ns supply ramp from 0 V
+startup: layout
+	signoff sim benches/records.toml startup_loop --corner slow_cold
 
 # decimator through the stock OpenROAD flow
 flow:
