@@ -133,6 +133,11 @@ if vecmax(found) gt 1e29
 end
 
 let iop = $iop
+* last instant at which the 10 ns run lay more than 1% from the operating point
+let ifsa = i(vgna) - i(vgpa)
+let outside = abs(ifsa - iop) gt 0.01*abs(iop)
+let settle_10ns_us = 1e6*vecmax(time*outside)
+
 let ifast = ina - ipa
 let islow = inb - ipb
 let ibias = inc - ipc
@@ -155,6 +160,7 @@ echo "i_fs_bias_ramp_ua = $&i_fs_bias_ramp_ua"
 echo "error_10ns_pct = $&error_10ns_pct"
 echo "error_100us_pct = $&error_100us_pct"
 echo "error_bias_ramp_pct = $&error_bias_ramp_pct"
+echo "settle_10ns_us = $&settle_10ns_us"
 echo "startup_error_pct = $&startup_error_pct"
 .endc
 .end

@@ -73,7 +73,7 @@ def limit_text(row):
 # what each bench simulates
 SOURCES = {"quantizer": "extracted core", "thresholds": "extracted core", "gmc": "schematic, extracted core on y",
            "loop": "extracted core in the loop", "model": "model", "ota": "schematic", "psr": "schematic",
-           "dac1": "schematic", "decimator": "Icarus", "flow": "routed layout"}
+           "dac1": "schematic", "startup": "schematic", "decimator": "Icarus", "flow": "routed layout"}
 
 
 def source(config, row):

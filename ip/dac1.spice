@@ -70,6 +70,14 @@ xmnd   nd     nd     vss  vss  sg13_lv_nmos w=8u    l=4u   ng=4   $ NMOS referen
 xmcp   vgp    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ 5x the reference; Vds 0.6 V keeps it saturated at every corner
 xmcn   vgn    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ own instance
 
+* start-up
+* vcas has a second stable state near vdd, with xmkc off, no current into
+* nd and xmnc off, which a supply ramp can leave DAC1 in. st is high while
+* nd is low and pulls vcas down until nd conducts.
+xmtl   st     ib     vdd  vdd  sg13_lv_pmos w=0.6u  l=4u   ng=1   $ 0.14 uA from ib; narrow, as its Cgd to ib costs supply rejection
+xmts   st     nd     vss  vss  sg13_lv_nmos w=1u    l=4u   ng=1   $ xmnd's density, 1.25 uA holds st at 11 to 15 mV in operation
+xmtp   vcas   st     vss  vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ st of 0.35 V already pulls vcas down at slow_cold
+
 * wiring, estimate
 cx2    x2     vss    10f                                           $ wire estimate, cascode to switch pair
 cx1    x1     vss    10f

@@ -41,3 +41,9 @@ def test_bench_draws_the_core_first():
     lines = dry_run("bench", "BENCH=gmc").stdout.splitlines()
     assert "layout/qcore.py" in lines[0]
     assert lines[-1] == "signoff sim signoff/iron_delta.toml gmc --corner tt"
+
+
+def test_startup_draws_the_core_and_runs_the_ramped_loop_at_slow_cold():
+    lines = dry_run("startup").stdout.splitlines()
+    assert "layout/qcore.py" in lines[0]
+    assert lines[-1] == "signoff sim benches/records.toml startup_loop --corner slow_cold"
