@@ -34,7 +34,7 @@ def main():
         print(f"startup_loop bench: {error}", file=sys.stderr)
         return 1
     print(f"first_period = {FIRST}")
-    for name in ("sndr_db", "x1_peak_v", "y_peak_v", "loop_delay_t", "mean_output"):
+    for name in ("sndr_db", "tone_gain_db", "x1_peak_v", "y_peak_v", "loop_delay_t", "mean_output"):
         print(f"{name} = {figures[name]:.4f}")
     print("code record: " + "".join(str(code) for code in figures["codes"]))
     return 0

@@ -184,6 +184,16 @@ adds or loses in % of a unit's charge in a period. The figures are from
      - A cascode on xmpc and a 400 um2 PMOS gate capacitor from ib to vdd
        (46.87 dB worst of 30 samples at tt, 43.69 dB nominal at slow_hot,
        the lowest corner).
+   * - After a supply ramp from 0 V, DAC1 gave 0.0001 of its 94.8 uA at
+       slow_cold 2 us after the ramp, and was 3.9% and 9.7% off at tt and
+       slow_hot (startup bench at commit 835b673).
+     - vcas had a second stable state near vdd, with xmkc off, no current
+       into nd and xmnc off. The other benches start from the operating
+       point, which finds the conducting state.
+     - A start-up path (xmtl, xmts, xmtp) pulls vcas down while nd is low
+       and is off in operation (at most 0.005% at every corner, startup
+       bench at commit 25e0536). vcas from a mirror of its own cost 2.4 dB
+       of psr at every corner and was not kept.
 
 In ip/bias.spice, xmn1 has a gds of 3.4 uS with its drain moving with vdd,
 so every PMOS mirror output moves by about 30% per volt at low frequency
@@ -226,6 +236,13 @@ revision.
      - 25 transients of 1.8 ns each at a 5 ps step.
      - The clock edge at 0.1 ns, each transient stopped at 1.5 ns, steps up
        to 20 ps (2.1 minutes, one threshold moved by one 0.47 mV step).
+   * - ``make startup`` read 56.1 dB at slow_cold while DAC1 had no
+       current after the ramp (commit 835b673).
+     - The code was a square wave following the input's sign, and its
+       harmonics all lie out of band.
+     - The record also reads the output tone against the input
+       (tone_gain_db, +8.1 dB in that record), held within 2 dB by the row
+       tone_gain_after_ramp.
 
 1.6 Quantizer core layout
 -------------------------

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from .spectrum import MeasurementError, integrator_slope, sndr_db
+from .spectrum import MeasurementError, dft_bins, integrator_slope, sndr_db
 
 # loop bench stimulus and record
 PERIOD     = 3.125e-9
@@ -63,7 +63,7 @@ def switching_delay(wave, period, edge, vdd):
 
 
 def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_scale):
-    """SNDR, peaks and the integrator term of the last length periods after settle.
+    """SNDR, tone gain, peaks and the integrator term of the length periods after settle.
 
     Sampling edges are edge + n period. The code decided at edge n is read
     late in its period; x1 and the input are read at the DAC switching
@@ -85,6 +85,13 @@ def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_s
 
     slope = integrator_slope(np.diff(x1), inputs, outputs)
     boundary = -(x1[-1] - x1[0]) / slope
+
+    # A loop that has lost its feedback still puts a clean tone in band (a
+    # square wave has no in-band harmonic), but at 4/pi of full scale.
+    tone_in = abs(dft_bins(inputs, [tone_bin])[0])
+    if not tone_in > 0:
+        raise MeasurementError("the input holds no tone in its bin")
+    tone_out = abs(dft_bins(outputs, [tone_bin])[0] - boundary)
     span = (wave["time"] >= instants[0]) & (wave["time"] <= instants[-1])
     x1_wave = wave["v(xmod.x1p)"][span] - wave["v(xmod.x1n)"][span]
     y_wave = wave["v(xmod.yp)"][span] - wave["v(xmod.yn)"][span]
@@ -92,6 +99,7 @@ def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_s
     return {
         "sndr_db": sndr_db(outputs, tone_bin, band_bins, boundary),
         "sndr_bin0_db": sndr_db(outputs, tone_bin, band_bins, float(np.sum(outputs))),
+        "tone_gain_db": 20 * math.log10(tone_out / tone_in) if tone_out > 0 else -math.inf,
         "x1_peak_v": float(np.max(np.abs(x1_wave))),
         "y_peak_v": float(np.max(np.abs(y_wave))),
         "y_cm_min_v": float(np.min(y_mid)),

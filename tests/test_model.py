@@ -84,8 +84,9 @@ def test_no_lag_leaves_the_run_unchanged():
         rows = [line.split() for line in stream if not line.startswith("#")]
     assert len(rows) == 200
     assert [int(row[0]) for row in rows] == list(record.counts)
-    assert [float.fromhex(row[1]) for row in rows] == list(record.y)
-    assert [float.fromhex(row[2]) for row in rows] == list(record.x1_switch[:200])
+    # The matrix exponential's last bits follow the BLAS kernels of the machine.
+    assert [float.fromhex(row[1]) for row in rows] == pytest.approx(list(record.y), rel=1e-9, abs=1e-12)
+    assert [float.fromhex(row[2]) for row in rows] == pytest.approx(list(record.x1_switch[:200]), rel=1e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("value", [-1e-10, float("nan"), math.inf, "0.2n", None, True])

@@ -98,8 +98,12 @@ def test_header_without_x1_fails(tmp_path):
 
 # whole record
 
-def write_wave(path, offset=0.0, amplitude=0.5, delay=0.56, vdd=1.2):
-    """A transient record of the ideal loop as the bench writes it."""
+def write_wave(path, offset=0.0, amplitude=0.5, delay=0.56, vdd=1.2, feedback=1.0):
+    """A transient record of the ideal loop as the bench writes it.
+
+    With feedback under 1, DAC1 carries that fraction of its current and
+    the code follows the sign of the input, as in a loop without DAC1.
+    """
     period, edge, total = 3.125e-9, 25e-12, 290
     u = amplitude * np.sin(2 * math.pi * 3 * np.arange(total) / N)
     e1 = e2 = 0.0
@@ -107,10 +111,12 @@ def write_wave(path, offset=0.0, amplitude=0.5, delay=0.56, vdd=1.2):
     for value in u:
         wanted = value + offset - 2 * e1 + e2
         count = int(min(3, max(0, math.floor((wanted + 1) * 1.5 + 0.5))))
+        if feedback < 1:
+            count = 3 if value > 0 else 0
         level = (2 * count - 3) / 3
         e2, e1 = e1, level - wanted
         levels.append(count)
-        x1.append(x1[-1] + 0.685 * (value + offset - level))
+        x1.append(x1[-1] + 0.685 * (value + offset - feedback * level))
     time = np.arange(0, (total + 1) * period, period / 64)
     index = np.clip(np.floor((time - edge) / period - delay).astype(int), 0, total - 1)
     counts = np.array(levels)[index]
@@ -135,6 +141,18 @@ def test_whole_record_with_offset_reads_the_same(tmp_path):
     assert shifted["sndr_db"] > 45
     assert shifted["sndr_bin0_db"] < 30
     assert abs(shifted["sndr_db"] - clean["sndr_db"]) < 6
+
+
+def test_tone_gain_of_an_ideal_loop_is_0_db_at_two_levels(tmp_path):
+    full = measure(read_wave(write_wave(tmp_path / "a.txt")), 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+    half = measure(read_wave(write_wave(tmp_path / "b.txt", amplitude=0.25)), 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+    assert full["tone_gain_db"] == pytest.approx(0, abs=0.3)
+    assert half["tone_gain_db"] == pytest.approx(0, abs=0.5)
+
+
+def test_tone_gain_of_a_loop_without_dac1_reads_its_square_wave(tmp_path):
+    figures = measure(read_wave(write_wave(tmp_path / "w.txt", feedback=0.01)), 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(4 / math.pi / 0.5), abs=0.5)
 
 
 def test_loop_bench_fails_outside_signoff(tmp_path):
