@@ -72,7 +72,7 @@ def limit_text(row):
 
 # what each bench simulates
 SOURCES = {"quantizer": "extracted core", "thresholds": "extracted core", "gmc": "schematic, extracted core on y",
-           "loop": "extracted core in the loop", "model": "model", "ota": "schematic", "psr": "schematic",
+           "loop": "extracted core in the loop", "model": "model", "ota": "schematic", "psr": "schematic, DAC1 at code 011",
            "dac1": "schematic", "startup": "schematic", "decimator": "Icarus", "flow": "routed layout"}
 
 

@@ -49,7 +49,9 @@ clk           input      320 MHz clock, sampling on the rising edge
 vrefp, vrefn  input      references, 1.00 V and 0.20 V
 vcm           input      common-mode reference, 0.60 V
 ibias         input      10 uA bias current into the chip
-trim2..trim0  input      Gm-C bias trim, static, mid code 100
+trim2..trim0  input      Gm-C bias trim, static, mid code 100; sets the bias
+                         from -53% (000) to +40% (111) of code 100, short of
+                         the +50% that the specification asks
 d2, d1, d0    output     thermometer code, changes after the falling clock edge
 ============  =========  ====================================================
 
@@ -106,6 +108,15 @@ layout ("configured" in signoff's terms, with every other block on its
 schematic and estimated wire loads between blocks). A thermal-noise figure
 is an estimate from .noise, because ngspice's devices are silent in a
 transient.
+
+The supply-rejection rows (psr and psr_corners) are read with DAC1 held at
+code 011, one net unit, the static code nearest a zero input. At the
+full-scale codes 000 and 111 the three units follow the supply together,
+and the rejection at 2.5 MHz falls below 40 dB at tt and at the slow
+corners. It reads 38.1 dB at tt, 34.9 dB at slow_cold, 34.1 dB at slow_hot
+and 40.5 dB at fast_hot, nominal, in a copy of benches/psr.sp with the code
+and the input offset changed, run with ``signoff sim`` at commit e5293b0
+and not kept.
 
 .. include:: datasheet_tables.rst
 

@@ -913,8 +913,9 @@ None of them is a row, and the loop converts at every corner with them.
      - The reset opens late and kicks op - on, and op - on settles with a
        slow tail (section 1.9).
    * - Gm-C trim over plus or minus 50% of the bias
-     - Gm moves by -16.0% and +5.3% at tt (gmc bench, gm_min_us and
-       gm_max_us)
+     - The bias runs from -53% (000) to +40% (111) of code 100 (7, 15 and
+       21 reference fingers in ip/gmc.spice), and Gm moves by -16.0% and
+       +5.3% at tt (gmc bench, gm_min_us and gm_max_us)
      - The degenerated pair in weak inversion follows the bias at about
        0.15 of its rate. At slow_hot Gm is 47.1 uS at the mid code and
        50.2 uS at code 111, short of the 60.8 uS that k2 = 1 asks there.

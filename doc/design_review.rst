@@ -193,8 +193,8 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
      - quantizer bench on the extracted core in both configurations (row
        open at the slow corners)
    * - 4
-     - The Gm-C trim moved Gm by -16% and +5% for a bias range of plus or
-       minus 50%, and Gm read 47.3 uS at slow_hot.
+     - The Gm-C trim moved Gm by -16% and +5% for a bias range of -53%
+       (000) to +40% (111) of code 100, and Gm read 47.3 uS at slow_hot.
      - moderate
      - None yet. The gmc bench prints Gm T / C_T at codes 000, 100 and 111
        for the trim table, and a wider trim waits for the rest of the

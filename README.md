@@ -32,8 +32,8 @@ The table below gives every row of the specification with its worst figure and c
 | ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
 | ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | schematic | met |
 | gm_cm_pm | >= 45 deg | 51.2 deg | fast_hot | schematic, loaded by the extracted core | met |
-| psr | >= 40 dB | 46.87 dB | tt, worst of 30 samples | schematic | met |
-| psr_stretch | >= 50 dB | 46.87 dB | tt, worst of 30 samples | schematic | missed (stretch, gates nothing) |
+| psr | >= 40 dB | 46.87 dB | tt, worst of 30 samples, DAC1 at code 011 | schematic | met |
+| psr_stretch | >= 50 dB | 46.87 dB | tt, worst of 30 samples, DAC1 at code 011 | schematic | missed (stretch, gates nothing) |
 | sndr_typical | >= 40 dB | 44.9 dB | tt | extracted core in the loop | met |
 | sndr | >= 40 dB | 44.9 dB | tt | extracted core in the loop | met |
 | power | <= 10 mW | 4.78 mW | tt | extracted core in the loop | met |
@@ -46,6 +46,8 @@ The table below gives every row of the specification with its worst figure and c
 | flow_hold | >= 0 ns | 0.094 ns | slow and fast, 5% derate | routed decimator | met |
 | flow_violations | 0 | 0 | | routed decimator | met |
 
+The supply rejection is read with DAC1 held at code 011, one net unit, the static code nearest a zero input. At the full-scale codes 000 and 111 the three units follow the supply together, and the rejection falls below 40 dB at tt and at the slow corners (datasheet, section 4).
+
 The decision time is met as extracted at every corner, within 7% of the schematic's (doc/design_notes.rst, section 1.9). Four planted faults are caught in the same run: the OTA's Miller capacitors cut to a quarter (ota_pm), the Gm-C's input divider at 2/3 instead of 1/3 (model_sndr), the decimator's two phases swapped (decimator_bench), and sn and sp of one comparator run side by side in Metal1 for 64 um (decision_time in signoff/qcore.toml, 1.402 ns at slow_cold). The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
@@ -55,7 +57,7 @@ The decision time is met as extracted at every corner, within 7% of the schemati
 | sndr_mismatch_slow | >= 40 dB | 43.6 dB | slow_cold, worst of 2 samples | met |
 | dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
 | dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
-| psr_corners | >= 40 dB | 43.69 dB | slow_hot, nominal | met |
+| psr_corners | >= 40 dB | 43.69 dB | slow_hot, nominal, DAC1 at code 011 | met |
 
 The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to d, in periods, and the model column is the mean of 32 model records from the block runs that the loop bench makes at its corner).
 
