@@ -74,7 +74,7 @@ xmcn   vgn    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ own instance
 * vcas has a second stable state near vdd, with xmkc off, no current into
 * nd and xmnc off, which a supply ramp can leave DAC1 in. st is high while
 * nd is low and pulls vcas down until nd conducts.
-xmtl   st     ib     vdd  vdd  sg13_lv_pmos w=0.6u  l=4u   ng=1   $ 0.14 uA from ib; narrow, as its Cgd to ib costs supply rejection
+xmtl   st     ib     vdd  vdd  sg13_lv_pmos w=0.6u  l=4u   ng=1   $ 0.14 uA from ib; a 2.4 um load cost 0.2 dB of supply rejection
 xmts   st     nd     vss  vss  sg13_lv_nmos w=1u    l=4u   ng=1   $ xmnd's density, 1.25 uA holds st at 11 to 15 mV in operation
 xmtp   vcas   st     vss  vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ st of 0.35 V already pulls vcas down at slow_cold
 
