@@ -94,8 +94,22 @@ Trim                     code 100 for every SNDR figure
 =======================  ===================================================
 
 Every bias of the modulator comes from IBIAS through the mirrors of
-ip/bias.spice and the blocks' own diodes (read from each block's netlist),
-so no block is self-biased and no start-up circuit is needed.
+ip/bias.spice and the blocks' own diodes, except the cascode bias of DAC1
+(vcas). vcas is held through DAC1's own cascode xmkc and also has a stable
+state with no current, so a start-up path in ip/dac1.spice (xmtl, xmts and
+xmtp) pulls vcas down while DAC1's NMOS reference carries no current, and
+is off in operation. After a supply ramp from 0 V in 10 ns or in 100 us,
+DAC1's full-scale current is within 0.002% of its operating point 2 us
+after the ramp at every corner. After the 10 ns ramp it is within 1% from
+0.71 to 1.05 us on (startup bench, row dac1_startup, in the CI run of
+commit e71283f).
+
+DAC1's reference node ib sets that time. It is slow by design, because
+its pole filters the supply ripple that the psr rows measure. At slow_cold
+the modulator therefore converts from about 0.6 us after a 10 ns ramp, and
+a record that starts 32 periods after the ramp reads 2.4 dB (``make
+startup`` at commit e5293b0). Converting within 32 periods of power-up is
+not met (signoff/pending).
 
 4. Performance
 ==============
@@ -123,7 +137,12 @@ and not kept.
 The model takes every figure of its table from block runs at the corner.
 Its Gm-C is fed from the bias block, as in the modulator, and reads 7% more
 Gm at tt than the gmc bench, whose Gm-C has an ideal 10 uA bias (59.4
-against 55.6 uS in the CI run of commit ebe9685).
+against 55.6 uS in the CI run of commit e71283f).
+
+model_agreement is missed in that run at tt (5.08 dB) and at slow_hot
+(5.66 dB). It compares one transistor record with the model's mean, and
+single records scatter by 3 to 7 dB with the tone's phase (README,
+section 1).
 
 After a 1.2 FS tone (3.75 MHz) for 1000 periods, the transistor loop at tt
 converts a -6 dBFS tone again 5 periods after the burst ends (``make
@@ -164,9 +183,9 @@ same reason, because only the order or the resolution would raise it.
 ========
 
 The plots below are made by committed scripts. The transistor spectrum at
-tt comes from the CI run of commit ebe9685 (doc/plot_spectrum.py, 44.9 dB),
+tt comes from the CI run of commit e71283f (doc/plot_spectrum.py, 44.8 dB),
 the model's spectrum and its SNDR against level from ``make records`` at
-commit d0c395f (doc/plot_records.py), and the drawn core from
+commit 25e0536 (doc/plot_records.py), and the drawn core from
 layout/qcore.py.
 
 .. image:: loop_spectrum_tt.png

@@ -194,6 +194,37 @@ adds or loses in % of a unit's charge in a period. The figures are from
        and is off in operation (at most 0.005% at every corner, startup
        bench at commit 25e0536). vcas from a mirror of its own cost 2.4 dB
        of psr at every corner and was not kept.
+   * - With the start-up path, the loop at slow_cold converts from about
+       0.6 us after a 10 ns supply ramp, and the record that starts 32
+       periods after the ramp reads 2.4 dB with a tone gain of +4.3 dB
+       (``make startup`` at commit e5293b0). The row is missed.
+     - DAC1's full scale settles within 1% only 0.71 to 1.05 us after the
+       ramp. Its reference node ib (about 10 pF under the 10 uA diode
+       xmpd, a 150 ns time constant in a scratch run) is slow by design,
+       because that pole filters the supply ripple at 2.5 MHz that the psr
+       rows measure.
+     - None kept after three attempts in scratch copies at commit e71283f.
+       A 100 uA reference (xmpd and the bias block's sink ten times wider)
+       with a stronger start-up read 41.5 dB, but psr fell to 38.1 dB at
+       tt and 34.4 dB at slow_hot. The stronger start-up alone (an ib
+       pull-down and a coupling capacitor on st) overshot ib and read
+       9.9 dB. A start-up mode that bypasses the pole and is released on a
+       timer is left open in signoff/pending.
+   * - With the start-up path, model_agreement read 5.08 dB at tt and
+       5.66 dB at slow_hot (CI run of commit e71283f), where commit d6ebba2
+       reads 4.95 and 0.15 dB on the same machine.
+     - The row takes one record at tone phase 0, and the start-up path
+       moves that record as any netlist change does. Phases 0, 6.75, 14.85
+       and 22.95 degrees read 44.81, 49.38, 46.88 and 48.56 dB at tt and
+       41.33, 45.79, 47.39 and 41.89 dB at slow_hot (``signoff sim`` with
+       ``--at tone_phase``), against model means of 49.89 and 46.99 dB.
+       The bench also reads x1 at the change of d, before DAC1 has
+       switched. Read again where the integrator fit's residual is least
+       (0.66 T at tt, 0.72 T at slow_hot), the CI records give 49.38 and
+       41.76 dB (scratch script, not kept).
+     - None yet. The reading of x1 alone would leave slow_hot 5.23 dB
+       from the model, so the row fails CI until the drawn core's loss at
+       slow_hot is mended as well.
 
 In ip/bias.spice, xmn1 has a gds of 3.4 uS with its drain moving with vdd,
 so every PMOS mirror output moves by about 30% per volt at low frequency

@@ -180,8 +180,9 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
      - psr read 40.07 dB worst of 30 samples against 40 dB, with no margin
        for layout.
      - serious
-     - DAC1's cascode and bias rework, 46.87 dB worst of 30 samples and
-       43.69 dB nominal at the lowest corner (design notes 1.4).
+     - DAC1's cascode and bias rework, 46.85 dB worst of 30 samples and
+       43.66 dB nominal at the lowest corner in the CI run of commit
+       e71283f (design notes 1.4).
      - psr bench, 30 samples, and row psr_corners at every corner
    * - 3
      - Decision time read 0.907 ns at slow_cold on the schematic against
@@ -251,6 +252,12 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
        layout (C_T 1.259 pF at tt), and the Gm-C's degeneration resistor
        is 10% smaller for k2 = 1.007 (design notes 1.7).
      - gmc bench (c_t_pf, gm_t_ct_100)
+   * - 10
+     - After a supply ramp from 0 V, DAC1's cascode bias stayed without
+       current at slow_cold, and the loop gave a square wave.
+     - serious
+     - A start-up path on vcas (design notes 1.4).
+     - startup bench (row dac1_startup), ``make startup``
 
 4. Review of the second drawing of the quantizer core
 =====================================================
