@@ -96,6 +96,8 @@ if abs(iop) lt 1e-6
 end
 set iop = $&iop
 
+* At slow_cold the 0 V starting state defeats gmin and source stepping, and
+* ngspice finds it with its transient operating point.
 save i(vgpa) i(vgna) i(vgpb) i(vgnb) i(vgpc) i(vgnc)
 tran 10n 102.5u 0 20n
 

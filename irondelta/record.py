@@ -86,12 +86,14 @@ def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_s
     slope = integrator_slope(np.diff(x1), inputs, outputs)
     boundary = -(x1[-1] - x1[0]) / slope
 
-    # A loop that has lost its feedback still puts a clean tone in band (a
-    # square wave has no in-band harmonic), but at 4/pi of full scale.
+    # A loop that has lost its feedback gives a square wave, whose harmonics
+    # of the bin-3 tone all lie out of band, so the SNDR can still read
+    # high. Its tone then stands at 4/pi of full scale.
     tone_in = abs(dft_bins(inputs, [tone_bin])[0])
     if not tone_in > 0:
         raise MeasurementError("the input holds no tone in its bin")
     tone_out = abs(dft_bins(outputs, [tone_bin])[0] - boundary)
+
     span = (wave["time"] >= instants[0]) & (wave["time"] <= instants[-1])
     x1_wave = wave["v(xmod.x1p)"][span] - wave["v(xmod.x1n)"][span]
     y_wave = wave["v(xmod.yp)"][span] - wave["v(xmod.yn)"][span]
