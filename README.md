@@ -62,7 +62,7 @@ The decision time is met as extracted at every corner, within 7% of the schemati
 | dac1_startup | <= 5% | 0.0016% | slow_hot | met |
 | psr_corners | >= 40 dB | 43.66 dB | slow_hot, nominal, DAC1 at code 011 | met |
 
-dac1_startup runs DAC1 with the bias block from a supply ramp of 10 ns and of 100 us from 0 V, and compares its full-scale current 2 us after the ramp with its operating point. After the 10 ns ramp it lies within 1% from 0.71 to 1.05 us on, at the four corners. The loop after a supply ramp is a make target outside CI (`make startup`). At slow_cold it converts from about 0.6 us after a 10 ns ramp, but the record that starts 32 periods after the ramp reads 2.4 dB against 40 dB (commit e5293b0), so that goal stays in signoff/pending (datasheet, section 3).
+dac1_startup runs DAC1 with the bias block from a supply ramp of 10 ns and of 100 us from 0 V, and compares its full-scale current 2 us after the ramp with its operating point. After the 10 ns ramp it lies within 1% from 0.71 to 1.05 us on, at the four corners (same run). The loop after a supply ramp is a make target outside CI (`make startup`). At slow_cold it converts from about 0.6 us after a 10 ns ramp, but the record that starts 32 periods after the ramp reads 2.4 dB against 40 dB (commit e5293b0), so that goal stays in signoff/pending (datasheet, section 3).
 
 The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the delay is from the sampling edge to d, in periods, and the model column is the mean of 32 model records from the block runs that the loop bench makes at its corner).
 
@@ -146,7 +146,7 @@ The make targets below set the project up and exercise it:
     make qcore    # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
     make records  # model bench at every corner, then the long model records and their plots
     make overload # 1.2 FS burst for 1000 periods on transistors at tt, 88 CPU minutes with the first drawing of the core
-    make startup  # the loop at slow_cold read 32 periods after a 10 ns supply ramp from 0 V, about 11 CPU minutes
+    make startup  # the loop at slow_cold read 32 periods after a 10 ns supply ramp from 0 V, 10.6 CPU minutes at commit e5293b0
     make flow     # the decimator through the OpenROAD flow
 
 `make sim` took 20 minutes of wall time and 19.7 CPU minutes on a fresh clone of commit d0c395f with an empty HOME (mostly the loop at tt), and it makes its plot whatever the rows read. `make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner,
