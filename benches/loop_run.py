@@ -43,12 +43,13 @@ def main():
 
     for name, value in power.items():
         print(f"{name} = {value:.4f}")
-    for name in ("sndr_db", "sndr_bin0_db", "x1_peak_v", "y_peak_v", "y_cm_min_v", "y_cm_max_v", "loop_delay_t", "mean_output"):
+    for name in ("sndr_db", "sndr_bin0_db", "x1_peak_v", "y_peak_v", "y_cm_min_v", "y_cm_max_v", "loop_delay_t", "x1_read_t", "mean_output"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"model_sndr_db = {model:.4f}")
     print(f"model_gap_signed_db = {figures['sndr_db'] - model:.4f}")
     print(f"model_gap_db = {abs(figures['sndr_db'] - model):.4f}")
     print(f"model_delay_t = {parameters.loop_delay / parameters.period:.4f}")
+    print(f"model_dac1_t = {(parameters.loop_delay + parameters.dac1_delay) / parameters.period:.4f}")
     print("code record: " + "".join(str(code) for code in figures["codes"]))
     return 0
 

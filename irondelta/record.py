@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from .spectrum import MeasurementError, dft_bins, integrator_slope, sndr_db
+from .spectrum import MeasurementError, dft_bins, integrator_residual, integrator_slope, sndr_db
 
 # loop bench stimulus and record
 PERIOD     = 3.125e-9
@@ -62,12 +62,37 @@ def switching_delay(wave, period, edge, vdd):
     return float(np.median(delays))
 
 
+def integrator_read(wave, period, edge, settle, length, delay, full_scale, outputs, span=0.4, step=0.01):
+    """The instant after the change of d at which x1 is read, and x1 and the input there.
+
+    DAC1 finishes switching some time after d changes. Read before that, each
+    increment of x1 spans two codes and the integrator term is wrong. The
+    instant taken is the one, from the change of d to span periods later, at
+    which the integrator fit leaves the least residual: there each increment
+    holds one code. Returns the offset from the change of d in periods, x1
+    at the instants and the input's mean over each interval, in units of
+    full scale.
+    """
+    best = None
+    for offset in np.arange(0.0, span + step / 2, step):
+        instants = edge + (np.arange(settle, settle + length + 1) + delay + offset) * period
+        x1 = at(wave, "v(xmod.x1p)", instants) - at(wave, "v(xmod.x1n)", instants)
+        fine = np.linspace(instants[0], instants[-1], 32 * length + 1)
+        source = at(wave, "v(inp)", fine) - at(wave, "v(inn)", fine)
+        inputs = source[:-1].reshape(length, 32).mean(axis=1) / full_scale
+        residual = integrator_residual(np.diff(x1), inputs, outputs)
+        if best is None or residual < best[0]:
+            best = (residual, float(offset), x1, inputs)
+    return best[1:]
+
+
 def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_scale):
     """SNDR, tone gain, peaks and the integrator term of the length periods after settle.
 
     Sampling edges are edge + n period. The code decided at edge n is read
-    late in its period; x1 and the input are read at the DAC switching
-    instants that bound the interval in which that code is fed back.
+    late in its period; x1 and the input are read at the instants where
+    DAC1 has switched (integrator_read), which bound the interval in which
+    that code is fed back.
     """
     delay = switching_delay(wave, period, edge, vdd)
     if not 0.3 < delay < 0.9:
@@ -77,12 +102,8 @@ def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_s
     count = sum((at(wave, name, read) > vdd / 2).astype(int) for name in ("v(d2)", "v(d1)", "v(d0)"))
     outputs = (2 * count - 3) / 3.0
 
-    instants = edge + (np.arange(settle, settle + length + 1) + delay) * period
-    x1 = at(wave, "v(xmod.x1p)", instants) - at(wave, "v(xmod.x1n)", instants)
-    fine = np.linspace(instants[0], instants[-1], 32 * length + 1)
-    source = at(wave, "v(inp)", fine) - at(wave, "v(inn)", fine)
-    inputs = source[:-1].reshape(length, 32).mean(axis=1) / full_scale
-
+    offset, x1, inputs = integrator_read(wave, period, edge, settle, length, delay, full_scale, outputs)
+    instants = edge + (np.arange(settle, settle + length + 1) + delay + offset) * period
     slope = integrator_slope(np.diff(x1), inputs, outputs)
     boundary = -(x1[-1] - x1[0]) / slope
 
@@ -107,6 +128,7 @@ def measure(wave, period, edge, settle, length, vdd, tone_bin, band_bins, full_s
         "y_cm_min_v": float(np.min(y_mid)),
         "y_cm_max_v": float(np.max(y_mid)),
         "loop_delay_t": delay,
+        "x1_read_t": delay + offset,
         "boundary": boundary,
         "mean_output": float(np.mean(outputs)),
         "codes": count,

@@ -24,8 +24,8 @@ def dft_bins(values, bins):
     return np.fft.fft(np.asarray(values, dtype=float))[list(bins)]
 
 
-def integrator_slope(increments, inputs, outputs):
-    """Least-squares fit of x1[n+1] - x1[n] = a u[n] - b v[n] + c; returns b.
+def integrator_fit(increments, inputs, outputs):
+    """Least-squares fit of x1[n+1] - x1[n] = a u[n] - b v[n] + c; returns (a, b, c) and the rms residual.
 
     b converts a change of x1 (volts) into output units, and c absorbs the
     drift of an offset so it does not bias b.
@@ -34,10 +34,21 @@ def integrator_slope(increments, inputs, outputs):
     design = np.column_stack([np.asarray(inputs, dtype=float), -np.asarray(outputs, dtype=float), np.ones(len(increments))])
     if len(increments) < 4 or not np.all(np.isfinite(design)) or not np.all(np.isfinite(increments)):
         raise MeasurementError("the integrator fit needs at least four finite periods")
-    (_, slope, _), *_ = np.linalg.lstsq(design, increments, rcond=None)
+    coefficients, *_ = np.linalg.lstsq(design, increments, rcond=None)
+    return coefficients, float(np.sqrt(np.mean((design @ coefficients - increments) ** 2)))
+
+
+def integrator_slope(increments, inputs, outputs):
+    """b of integrator_fit, which must be positive."""
+    (_, slope, _), _ = integrator_fit(increments, inputs, outputs)
     if not slope > 0:
         raise MeasurementError(f"x1 does not integrate the output with negative feedback (slope {slope:.4g})")
     return slope
+
+
+def integrator_residual(increments, inputs, outputs):
+    """rms residual of integrator_fit, in volts of x1."""
+    return integrator_fit(increments, inputs, outputs)[1]
 
 
 def sndr_db(outputs, tone_bin, band_bins, boundary=0.0):

@@ -17,7 +17,7 @@ DECKS = os.path.join(ROOT, "benches", "model")
 # figures each deck prints, in SI units
 FIGURES = {
     "quantizer": ("noise_q_rms", "thresholds_0", "thresholds_1", "thresholds_2",
-                  "decision_time", "d_delay", "d_delay_worst", "lag", "lag_worst"),
+                  "decision_time", "d_delay", "d_delay_worst", "lag", "lag_worst", "dac1_delay"),
     "int1":      ("r_in", "dac1_units_0", "dac1_units_1", "dac1_units_2",
                   "c1", "c_vg", "ota_a0", "ota_fu", "noise_in_psd"),
     "gmc":       ("gm", "gm_delay", "g_out", "c_t", "a1", "dac2_step"),

@@ -14,9 +14,10 @@ seconds. Between two switching instants the loop is linear,
 
 so it is stepped with the matrix exponential of its system matrix. The
 comparators' preamplifiers see y through a first-order lag tp, and the
-quantizer samples their view yp at every rising clock edge nT. Both DACs switch at
-nT + tau: DAC1 steers each unit to one side (id = -sum s_k Iu_k), and DAC2
-steps y by -S2 times the change of v, v = (2 count - 3) / 3. An ideal OTA
+quantizer samples their view yp at every rising clock edge nT. d changes at
+nT + tau, where DAC2 steps y by -S2 times the change of v, v = (2 count - 3) / 3;
+DAC1 steers each unit to one side (id = -sum s_k Iu_k) its own delay td later,
+at nT + tau + td, which must fall inside the period. An ideal OTA
 (fu infinite) drops vg, a Gm-C with no excess delay drops ig, and a
 preamplifier with no lag (tp = 0) drops yp, so the quantizer samples y.
 """
@@ -65,6 +66,7 @@ class Parameters:
     dac2_step:       float = 0.1952
     thresholds:      tuple = (-0.2 * 2 / 3, 0.0, 0.2 * 2 / 3)
     loop_delay:      float = 0.55 * PERIOD
+    dac1_delay:      float = 0.0
     tau_pre:         float = 0.0
     jitter_rms:      float = 0.0
     noise_in_psd:    float = 0.0
@@ -78,7 +80,9 @@ class Parameters:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
         if not 0 < self.loop_delay < self.period:
             raise ValueError(f"the loop delay {self.loop_delay:.4g} s lies outside one period")
-        for name in ("c_vg", "g_out", "gm_delay", "jitter_rms", "noise_in_psd", "noise_q_rms"):
+        if not 0 < self.loop_delay + self.dac1_delay < self.period:
+            raise ValueError(f"DAC1 switches {self.loop_delay + self.dac1_delay:.4g} s after the edge, outside one period")
+        for name in ("c_vg", "g_out", "gm_delay", "dac1_delay", "jitter_rms", "noise_in_psd", "noise_q_rms"):
             if not getattr(self, name) >= 0:
                 raise ValueError(f"{name} must not be negative")
         if isinstance(self.tau_pre, bool) or not isinstance(self.tau_pre, (int, float)) or not 0 <= self.tau_pre < math.inf:
@@ -102,7 +106,7 @@ class Parameters:
                        gm=figures["gm"], g_out=figures["g_out"], gm_delay=figures["gm_delay"],
                        c_t=figures["c_t"], a1=figures["a1"], dac2_step=figures["dac2_step"],
                        thresholds=tuple(sorted(figures["thresholds"])), loop_delay=figures["d_delay"],
-                       tau_pre=figures["lag"],
+                       dac1_delay=figures["dac1_delay"], tau_pre=figures["lag"],
                        jitter_rms=jitter_rms, noise_in_psd=figures["noise_in_psd"], noise_q_rms=figures["noise_q_rms"])
         except KeyError as error:
             raise ValueError(f"the block runs gave no {error.args[0]}") from None
@@ -117,6 +121,7 @@ class Parameters:
                 "c2": 2 * self.gm * unit_x1 / (self.c_t * unit_y) * self.period,
                 "k0": self.dac2_step / unit_y,
                 "tau": self.loop_delay / self.period,
+                "tau_dac1": (self.loop_delay + self.dac1_delay) / self.period,
                 "tau_pre": self.tau_pre / self.period}
 
 
@@ -252,9 +257,12 @@ def simulate(parameters, stimulus, periods, seed=1, initial=None, forced=None):
     switching instant with its input.
     """
     p, system = parameters, System(parameters)
-    tau, rest = p.loop_delay, p.period - p.loop_delay
+    # tau: DAC1's switching instant, which bounds the input's hold intervals and
+    # where x1 is read; DAC2 steps earlier, with d.
+    tau, rest = p.loop_delay + p.dac1_delay, p.period - p.loop_delay - p.dac1_delay
     phi_tau, gamma_tau = hold(system, tau)
     phi_rest, gamma_rest = hold(system, rest)
+    phi_step, _ = hold(system, p.period - p.loop_delay)
     phi_period = phi_rest @ phi_tau
     x1, z = system.index["x1"], system.index["z"]
     runs = periods + 1
@@ -279,10 +287,10 @@ def simulate(parameters, stimulus, periods, seed=1, initial=None, forced=None):
     input_to_edge = drive @ to_edge
     input_to_switch = drive[:, :SUBSTEPS] @ to_switch
 
-    # DAC pulses, DAC2's step and a charge at the switching instant, seen at the next edge
+    # DAC pulses, DAC2's step and a charge at DAC1's switching instant, seen at the next edge
     old_pulse = phi_rest @ gamma_tau[:, 1]
     new_pulse = gamma_rest[:, 1]
-    step = -p.dac2_step * phi_rest[:, z]
+    step = -p.dac2_step * phi_step[:, z]
     charge = phi_rest @ system.b[:, 1]
 
     # every pair of old and new decisions, with its DAC1 currents, pulses, step and lost charge
@@ -314,7 +322,8 @@ def simulate(parameters, stimulus, periods, seed=1, initial=None, forced=None):
             state = state + charge * (currents[old] - currents[new]) * jitter[n]
         codes[n], old = new, new
 
-    # x1 at each switching instant, with the level fed back before it
+    # x1 at each DAC1 switching instant, with the level fed back before it; z
+    # does not enter x1's equation, so DAC2's earlier step leaves x1 alone
     before = np.concatenate([[1], codes[:-1]])
     x1_switch = states @ phi_tau[x1] + gamma_tau[x1, 1] * np.array(currents)[before] + input_to_switch[:, x1]
     counts = np.array([bin(code).count("1") for code in codes])
@@ -335,6 +344,7 @@ def simulate_euler(parameters, stimulus, periods, steps, forced):
     p, system = parameters, System(parameters)
     h = p.period / steps
     switch = int(round(p.loop_delay / h))
+    switch_dac1 = int(round((p.loop_delay + p.dac1_delay) / h))
     state = np.zeros(len(system.names))
     states = np.zeros((periods, len(state)))
     bits = lambda count: tuple(count > k for k in range(3))
@@ -347,6 +357,7 @@ def simulate_euler(parameters, stimulus, periods, steps, forced):
             if k == switch:
                 state = state.copy()
                 state[system.index["z"]] -= p.dac2_step * 2 * (sum(new) - sum(old)) / 3
+            if k == switch_dac1:
                 lost = sum((1.0 if bit else -1.0) * unit * p.dac1_transition * p.period
                            for bit, was, unit in zip(new, old, p.dac1_units) if bit != was)
                 state = state + system.derivatives(np.zeros(len(state)), 0.0, lost)

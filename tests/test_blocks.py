@@ -41,6 +41,7 @@ def test_quantizer_log_reads_its_figures():
     assert figures["noise_q_rms"] == pytest.approx(6.80266e-4, rel=1e-9)
     assert figures["lag"] == pytest.approx(4.2875e-10, rel=1e-9)
     assert figures["lag_worst"] == pytest.approx(7.1036e-10, rel=1e-9)
+    assert figures["dac1_delay"] == pytest.approx(3.8512e-10, rel=1e-9)
     assert set(figures) == set(FIGURES["quantizer"])
 
 
@@ -307,3 +308,35 @@ def test_lag_reads_the_time_constant(tmp_path, deck, steps, taus):
                                          ("benches/model/quantizer.sp", "lag_steps_model.spice")])
 def test_lag_without_a_step_fails(tmp_path, deck, steps):
     assert lag_run(tmp_path, deck, steps, {"gain": 0})["failed"] >= (3 if deck == "benches/quantizer.sp" else 6)
+
+
+# DAC1's delay, the model deck's own measure on a stand-in
+
+def dac1_delay_run(tmp_path, values):
+    """The DAC1 delay block of the model's quantizer deck run on tests/cases/dac1_delay_steps.spice."""
+    with open(os.path.join(ROOT, "benches", "model", "quantizer.sp")) as stream:
+        block = re.search(r"^\* DAC1's own delay.*?\n\n", stream.read(), re.DOTALL | re.MULTILINE)
+    assert block, "benches/model/quantizer.sp has no DAC1 delay block"
+    changes = "".join(f"alterparam {name}={value}\n" for name, value in values.items())
+    text = (f"DAC1 delay stand-in\n.include {os.path.join(CASES, 'dac1_delay_steps.spice')}\n"
+            f".control\nset num_threads=1\n{changes}reset\ntran 5p $&tstop 0 7p\nlet short = 0\nlet stop = $&tstop\n"
+            "let tdel = vector(6)\nlet tdel = tdel*0 + $&tdelay\n"
+            f"{block[0]}let average = mean(tdac)\n"
+            'echo "failed = $&short"\necho "average = $&average"\n.endc\n.end\n')
+    path = tmp_path / "dac1_delay.sp"
+    path.write_text(text)
+    log = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path).stdout
+    figures = dict(re.findall(r"^(failed|average) = (\S+)$", log, re.MULTILINE))
+    assert set(figures) == {"failed", "average"}, log
+    return {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("lag", ["0.4n", "0.15n"])
+def test_dac1_delay_reads_the_current_after_d(tmp_path, lag):
+    figures = dac1_delay_run(tmp_path, {"lag": lag})
+    assert figures["failed"] == 0
+    assert figures["average"] == pytest.approx(float(lag[:-1]) * 1e-9, rel=0.02)
+
+
+def test_dac1_delay_without_a_current_step_fails(tmp_path):
+    assert dac1_delay_run(tmp_path, {"gain": 0})["failed"] >= 6

@@ -37,6 +37,37 @@ def test_exact_run_matches_fine_euler():
     assert np.max(np.abs(euler - exact.states) / scale) < 2e-3
 
 
+def test_exact_run_with_dac1_late_matches_fine_euler():
+    tone = Tone(0.25, 3.75e6)
+    late = Parameters(**{**IMPAIRED.__dict__, "dac1_delay": 0.15 * PERIOD})
+    exact = simulate(late, tone, 24)
+    euler = simulate_euler(late, tone, 24, 4000, exact.counts)
+    scale = np.max(np.abs(exact.states), axis=0)
+    assert np.max(np.abs(euler - exact.states) / scale) < 2e-3
+    # the same codes with DAC1 switching with d move the states
+    early = simulate_euler(IMPAIRED, tone, 24, 4000, exact.counts)
+    assert np.max(np.abs(early - exact.states) / scale) > 0.02
+
+
+def test_dac1_feeds_the_old_code_until_it_switches():
+    # open loop, zero input, code 3 forced from the first edge: x1 falls by one
+    # full-scale unit a period, read at DAC1's instant 0.55 T or 0.75 T alike
+    for delay in (0.0, 0.2 * PERIOD):
+        record = simulate(Parameters(dac1_delay=delay), lambda t: 0 * t, 4, forced=[3, 3, 3, 3])
+        assert np.diff(record.x1_switch)[1:] == pytest.approx([-0.6853] * 3, rel=1e-3)
+    # until DAC1 switches at 0.75 T it feeds the starting code 1 (v = -1/3),
+    # which raises x1 by a third of a unit a period
+    record = simulate(Parameters(dac1_delay=0.2 * PERIOD), lambda t: 0 * t, 2, forced=[3, 3])
+    assert record.x1_switch[0] == pytest.approx(0.6853 / 3 * 0.75, rel=1e-3)
+
+
+def test_rejects_dac1_switching_beyond_the_period():
+    with pytest.raises(ValueError, match="DAC1 switches"):
+        Parameters(loop_delay=0.7 * PERIOD, dac1_delay=0.35 * PERIOD)
+    with pytest.raises(ValueError, match="dac1_delay"):
+        Parameters(dac1_delay=-0.1 * PERIOD)
+
+
 def test_euler_check_sees_a_halved_dac2():
     tone = Tone(0.25, 3.75e6)
     exact = simulate(IMPAIRED, tone, 24)
@@ -99,10 +130,15 @@ def test_blocks_set_the_lag():
     figures = {"r_in": 5e3, "c1": 0.456e-12, "c_vg": 0.0, "ota_a0": 300.0, "ota_fu": 1.2e9, "dac1_units": [3.3e-5] * 3,
                "gm": 5.6e-5, "g_out": 2e-6, "gm_delay": 0.3e-9, "c_t": 1.2e-12, "a1": 0.6, "dac2_step": 0.19,
                "thresholds": [0.13, -0.13, 0.0], "d_delay": 1.72e-9, "noise_in_psd": 1e-17, "noise_q_rms": 7e-4,
-               "lag": 0.43e-9}
+               "lag": 0.43e-9, "dac1_delay": 0.4e-9}
     assert Parameters.from_blocks(figures).tau_pre == 0.43e-9
+    assert Parameters.from_blocks(figures).dac1_delay == 0.4e-9
     del figures["lag"]
     with pytest.raises(ValueError, match="gave no lag"):
+        Parameters.from_blocks(figures)
+    figures["lag"] = 0.43e-9
+    del figures["dac1_delay"]
+    with pytest.raises(ValueError, match="gave no dac1_delay"):
         Parameters.from_blocks(figures)
 
 

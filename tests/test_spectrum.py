@@ -12,8 +12,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from irondelta.record import COLUMNS, measure, read_wave
-from irondelta.spectrum import MeasurementError, integrator_slope, sndr_db
+from irondelta.record import COLUMNS, integrator_read, measure, read_wave
+from irondelta.spectrum import MeasurementError, integrator_residual, integrator_slope, sndr_db
 
 N = 256
 n = np.arange(N)
@@ -98,12 +98,15 @@ def test_header_without_x1_fails(tmp_path):
 
 # whole record
 
-def write_wave(path, offset=0.0, amplitude=0.5, delay=0.56, vdd=1.2, feedback=1.0):
+def write_wave(path, offset=0.0, amplitude=0.5, delay=0.56, vdd=1.2, feedback=1.0, dac=None):
     """A transient record of the ideal loop as the bench writes it.
 
-    With feedback under 1, DAC1 carries that fraction of its current and
-    the code follows the sign of the input, as in a loop without DAC1.
+    d changes delay periods after each edge and DAC1 switches dac periods
+    after it (delay by default). With feedback under 1, DAC1 carries that
+    fraction of its current and the code follows the sign of the input, as
+    in a loop without DAC1.
     """
+    dac = delay if dac is None else dac
     period, edge, total = 3.125e-9, 25e-12, 290
     u = amplitude * np.sin(2 * math.pi * 3 * np.arange(total) / N)
     e1 = e2 = 0.0
@@ -120,9 +123,9 @@ def write_wave(path, offset=0.0, amplitude=0.5, delay=0.56, vdd=1.2, feedback=1.
     time = np.arange(0, (total + 1) * period, period / 64)
     index = np.clip(np.floor((time - edge) / period - delay).astype(int), 0, total - 1)
     counts = np.array(levels)[index]
-    position = np.clip((time - edge) / period - delay, 0, total)
+    position = np.clip((time - edge) / period - dac, 0, total)
     x1_wave = np.interp(position, np.arange(total + 1), x1)
-    source = amplitude * 0.5 * np.sin(2 * math.pi * 3.75e6 * (time - edge - (delay + 0.5) * period))
+    source = amplitude * 0.5 * np.sin(2 * math.pi * 3.75e6 * (time - edge - (dac + 0.5) * period))
     columns = [time, (counts >= 3) * vdd, (counts >= 2) * vdd, (counts >= 1) * vdd,
                0.6 + x1_wave / 2, 0.6 - x1_wave / 2, 0.6 + 0 * time, 0.6 + 0 * time, 0.6 + source / 2, 0.6 - source / 2]
     np.savetxt(path, np.column_stack(columns), header=" ".join(COLUMNS), comments="")
@@ -133,6 +136,39 @@ def test_whole_record_reads_an_ideal_loop(tmp_path):
     figures = measure(read_wave(write_wave(tmp_path / "w.txt")), 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
     assert figures["loop_delay_t"] == pytest.approx(0.56, abs=0.02)
     assert 45 < figures["sndr_db"] < 70
+
+
+def test_x1_is_read_where_dac1_switches_not_where_d_changes(tmp_path):
+    # The same loop with DAC1 switching 0.13 T after d must read as the loop whose
+    # DAC1 switches with d: x1 read at 0.66 T, the SNDR and the integrator term the
+    # same. The codes fed back at the record's two ends differ (2 and 3), so x1
+    # read at the change of d gives an integrator term 0.04 off.
+    common = dict(delay=0.53, amplitude=0.5, offset=0.003)
+    aligned = measure(read_wave(write_wave(tmp_path / "a.txt", **common)), 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+    wave = read_wave(write_wave(tmp_path / "b.txt", dac=0.66, **common))
+    late = measure(wave, 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+    ends = measure(wave, 3.125e-9, 25e-12, 31, 257, 1.2, 3, 8, 0.5)["codes"]
+    assert (ends[0], ends[-1]) == (2, 3)
+    assert aligned["x1_read_t"] == pytest.approx(0.53, abs=0.015)
+    assert late["x1_read_t"] == pytest.approx(0.66, abs=0.015)
+    assert late["loop_delay_t"] == pytest.approx(0.53, abs=0.02)
+    assert late["sndr_db"] == pytest.approx(aligned["sndr_db"], abs=0.1)
+    assert late["boundary"] == pytest.approx(aligned["boundary"], abs=0.002)
+
+    outputs = (2 * late["codes"] - 3) / 3
+    _, x1, inputs = integrator_read(wave, 3.125e-9, 25e-12, 32, 256, late["loop_delay_t"], 0.5, outputs, span=0.0)
+    at_d = -(x1[-1] - x1[0]) / integrator_slope(np.diff(x1), inputs, outputs)
+    assert abs(at_d - aligned["boundary"]) > 0.02
+
+
+def test_integrator_residual_is_least_where_the_increments_hold_one_code():
+    rng = np.random.default_rng(3)
+    outputs = rng.choice([-1.0, -1 / 3, 1 / 3, 1.0], 64)
+    inputs = 0.5 * np.sin(np.arange(64) / 5)
+    clean = 0.7 * inputs - 0.6 * outputs + 0.01
+    mixed = 0.7 * inputs - 0.6 * (0.6 * outputs + 0.4 * np.roll(outputs, 1)) + 0.01
+    assert integrator_residual(clean, inputs, outputs) < 1e-12
+    assert integrator_residual(mixed, inputs, outputs) > 0.05
 
 
 def test_whole_record_with_offset_reads_the_same(tmp_path):

@@ -1,6 +1,6 @@
-model block run: quantizer core thresholds, timing and noise
+model block run: quantizer core thresholds, timing and noise, DAC1's delay
 * ==========================================================
-* quantizer.sp  qcore thresholds, d delay and preamp noise
+* quantizer.sp  qcore thresholds, d delay, preamp noise and DAC1's delay
 * ==========================================================
 .param tclk = 3.125n
 .param tedge = 0.1n
@@ -59,7 +59,9 @@ cyn    yn    0      1p
 * ----------------------------------------------------------
 xbias  vdd 0 ibias ib_ota ib_gm ib_cmp ib_dac                  bias
 xdut   vdd 0 yp yn vrefp vrefn clk ib_cmp d2 d1 d0 d2b d1b d0b qcore
-xdac1  vdd 0 vcm vcm d2 d1 d0 d2b d1b d0b ib_dac               dac1
+xdac1  vdd 0 dgp dgn d2 d1 d0 d2b d1b d0b ib_dac               dac1
+vdgp   dgp   vcm    0
+vdgn   dgn   vcm    0
 
 * wire estimates of ip/modulator.spice
 cwd2   d2    0      15f
@@ -184,7 +186,8 @@ alter @ey6[gain] = $&step
 
 * The timing run keeps a 20 ps step ceiling. At tt, 50 ps read the decision time
 * 19 ps short of a run at reltol 1e-4 and 20 ps came within 3 ps. d moved by 1 ps.
-let stop = tfirst + 6.5*tperiod + 0.6n
+* It ends late in the seventh period, so DAC1's last step has settled.
+let stop = tfirst + 6.95*tperiod
 tran 10p $&stop 0 20p
 if time[length(time) - 1] < stop - 1p
   echo "timing transient stopped short"
@@ -304,6 +307,29 @@ while k < 6
   let k = k + 1
 end
 
+* DAC1's own delay, each period's change of d to the halfway point of its
+* differential current into the held virtual grounds
+let idac = i(vdgp) - i(vdgn)
+let tdac = vector(6)
+let k = 0
+while k < 6
+  let edge = tfirst + (k + 1)*tperiod
+  let late = edge + tperiod - 5p
+  if k = 5
+    let late = stop - 2p
+  end
+  let before = 0
+  let after = 0
+  let t = -1
+  meas tran before find idac at=$&edge
+  meas tran after find idac at=$&late
+  let mark = (before + after)/2
+  meas tran t when idac=$&mark cross=last from=$&edge to=$&late
+  let short = short + (t le 0) + (abs(after - before) lt 10u)
+  let tdac[k] = t - edge - tdel[k]
+  let k = k + 1
+end
+
 let missing = 6*mean(tdec le 0) + 6*mean(tdel le 0) + short
 if missing > 0
   echo "timing measures not found: $&missing"
@@ -314,10 +340,12 @@ let d_delay = mean(tdel)
 let d_delay_worst = vecmax(tdel)
 let lag = mean(tlag)
 let lag_worst = vecmax(tlag)
+let dac1_delay = mean(tdac)
 echo "decision_time = $&decision_time"
 echo "d_delay = $&d_delay"
 echo "d_delay_worst = $&d_delay_worst"
 echo "lag = $&lag"
 echo "lag_worst = $&lag_worst"
+echo "dac1_delay = $&dac1_delay"
 .endc
 .end
