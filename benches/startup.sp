@@ -11,6 +11,8 @@ DAC1 and bias block start-up from a supply ramp
 .param tslow = 100u
 .param tread = 2u
 .csparam tfast_read = {tfast + tread}
+.csparam tfast_end = {tfast}
+.csparam tslow_end = {tslow}
 .csparam tslow_read = {tslow + tread}
 
 * ----------------------------------------------------------
@@ -99,6 +101,24 @@ set iop = $&iop
 * At slow_cold the 0 V starting state defeats gmin and source stepping, and
 * ngspice finds it with its transient operating point.
 save i(vgpa) i(vgna) i(vgpb) i(vgnb) i(vgpc) i(vgnc)
+
+* ----------------------------------------------------------
+* settling after the 10 ns ramp, 0.2 ns steps
+* ----------------------------------------------------------
+* The last crossing of the 0.5% band is taken, so a later overshoot counts.
+* A missed crossing keeps the 1e30 preset, as does a run that ends outside.
+tran 0.1n $&tfast_read 0 0.2n
+let iop = $iop
+let band_a = abs(i(vgna) - i(vgpa) - iop)/abs(iop) - 0.005
+let tsa = 1e30
+meas tran tsa when band_a=0 cross=last
+if band_a[length(band_a)-1] gt 0 or tsa gt 1e29
+  echo "the 10 ns ramp did not settle into its 0.5% band"
+  quit 1
+end
+let settle_fast_ns = 1e9*(tsa - tfast_end)
+set settle_fast_ns = $&settle_fast_ns
+
 tran 10n 102.5u 0 20n
 
 * currents 2 us after each ramp ends
@@ -135,6 +155,22 @@ if vecmax(found) gt 1e29
 end
 
 let iop = $iop
+
+* settling after the 100 us ramps, negative when inside before the ramp ends
+let band_b = abs(i(vgnb) - i(vgpb) - iop)/abs(iop) - 0.005
+let band_c = abs(i(vgnc) - i(vgpc) - iop)/abs(iop) - 0.005
+let tsb = 1e30
+let tsc = 1e30
+meas tran tsb when band_b=0 cross=last
+meas tran tsc when band_c=0 cross=last
+if band_b[length(band_b)-1] gt 0 or band_c[length(band_c)-1] gt 0 or tsb gt 1e29 or tsc gt 1e29
+  echo "a 100 us ramp did not settle into its 0.5% band"
+  quit 1
+end
+let settle_fast_ns = $settle_fast_ns
+let settle_100us_ns = 1e9*(tsb - tslow_end)
+let settle_bias_ramp_ns = 1e9*(tsc - tslow_end)
+
 * last instant at which the 10 ns run lay more than 1% from the operating point
 let ifsa = i(vgna) - i(vgpa)
 let outside = abs(ifsa - iop) gt 0.01*abs(iop)
@@ -163,6 +199,9 @@ echo "error_10ns_pct = $&error_10ns_pct"
 echo "error_100us_pct = $&error_100us_pct"
 echo "error_bias_ramp_pct = $&error_bias_ramp_pct"
 echo "settle_10ns_us = $&settle_10ns_us"
+echo "settle_fast_ns = $&settle_fast_ns"
+echo "settle_100us_ns = $&settle_100us_ns"
+echo "settle_bias_ramp_ns = $&settle_bias_ramp_ns"
 echo "startup_error_pct = $&startup_error_pct"
 .endc
 .end
