@@ -3,11 +3,12 @@
 # ==========================================================
 """Loop bench: the whole modulator on transistors, then the model from block runs.
 
-benches/loop.sp runs at the corner of $SIGNOFF_HEADER. Its record gives
-the SNDR, the swings and the loop delay. The blocks are then simulated at
-the same corner, and 32 model records of the same stimulus and length,
-which differ only in initial state, give the mean that the transistor
-SNDR is compared with.
+The blocks are simulated at the corner of $SIGNOFF_HEADER first. Their
+input-referred noise density goes into the transient as seeded PWL
+sources, and 32 model records of the same stimulus and length, which
+differ only in initial state, give the mean that the transistor SNDR is
+compared with. benches/loop.sp then runs at the same corner, and its
+record gives the SNDR, the swings and the loop delay.
 """
 
 import os
@@ -15,7 +16,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from irondelta.record import measure_loop, read_wave
+from irondelta.noise import pwl_sources
+from irondelta.record import PERIOD, measure_loop, read_wave
 from irondelta.spectrum import MeasurementError
 from model import blocks, spice
 from model.bench import short_records
@@ -25,18 +27,25 @@ from model.records import mean
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.sp")
 
+# noise sources, past the deck's 903 ns stop
+NOISE_STEP = PERIOD / 2
+NOISE_STOP = 910e-9
+NOISE_SEED = 1
+
 
 def main():
     try:
         folder = environment("SIGNOFF_DIR")
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
+        parameters = Parameters.from_blocks(blocks.measure(header, netlist, os.path.join(folder, "blocks")))
+        model = mean(short_records(parameters))
+
+        with open(os.path.join(folder, "noise.spice"), "w") as stream:
+            stream.write(pwl_sources(parameters.noise_in_psd, NOISE_STEP, NOISE_STOP, NOISE_SEED))
         log = spice.run(spice.body(DECK), folder, "loop", header, netlist, minutes=35)
         power = spice.figures(log, ["power_mw", "vdd_power_mw"], "loop")
         figures = measure_loop(read_wave(os.path.join(folder, "loop_wave.txt")), vdd)
-
-        parameters = Parameters.from_blocks(blocks.measure(header, netlist, os.path.join(folder, "blocks")))
-        model = mean(short_records(parameters))
     except (MeasurementError, ValueError, spice.SpiceError, blocks.BlockError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
@@ -50,6 +59,7 @@ def main():
     print(f"model_gap_db = {abs(figures['sndr_db'] - model):.4f}")
     print(f"model_delay_t = {parameters.loop_delay / parameters.period:.4f}")
     print(f"model_dac1_t = {(parameters.loop_delay + parameters.dac1_delay) / parameters.period:.4f}")
+    print(f"noise_in_psd = {parameters.noise_in_psd:.4g}")
     print("code record: " + "".join(str(code) for code in figures["codes"]))
     return 0
 

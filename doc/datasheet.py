@@ -132,12 +132,13 @@ def models(run, build):
                       f"{parameters['gm'] * 1e6:.1f}", f"{parameters['c_t'] * 1e12:.3f}",
                       f"{parameters['ota_fu'] / 1e6:.0f}", f"{parameters['gm_delay'] * 1e9:.3f}",
                       f"{parameters['loop_delay'] / parameters['period']:.3f}",
+                      f"{(parameters['loop_delay'] + parameters['dac1_delay']) / parameters['period']:.3f}",
                       f"{stored[corner]['nominal_sndr_db']:.1f}", f"{stored[corner]['sndr_db']:.1f}",
                       f"{stored[corner]['ideal_sndr_db']:.1f}"))
     return table(f"The model's block figures and records at each corner, from the model bench of the {run}. The full scale "
                  "is the differential peak-to-peak input whose current equals DAC1's full scale through R_in.",
                  ("Corner", "Full scale (Vpp)", "Gm (uS)", "C_T (pF)", "OTA f_u (MHz)", "Gm-C delay (ns)",
-                  "Loop delay (T)", "SNDR, no mismatch (dB)", "SNDR, worst of 8 draws (dB)", "Ideal SNDR (dB)"), lines)
+                  "d delay (T)", "DAC1 switches (T)", "SNDR, no mismatch (dB)", "SNDR, worst of 8 draws (dB)", "Ideal SNDR (dB)"), lines)
 
 
 def records(run, path):

@@ -82,14 +82,12 @@ xmtp   vcas   st     vss  vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ st of 0.35 V
 * gate settling after a supply ramp
 * The reference alone settles the units' 20 pF gate with a 160 ns time
 * constant. For about 100 ns after a fast ramp, a transconductor drives the
-* gate until xmpd carries exactly the bias block's current, sensed as the
-* drop across xrs, and a mirror slews the gate while that drop is large.
-* The transconductor fades with the timer node before it is cut off, so it
-* leaves no step on the gate. A ramp slower than a few microseconds never
-* lifts the timer node, and every part below is off in operation.
-* Every part on the gate or ib other than the pair is a PMOS or sits over
-* n-well at vdd, because capacitance from the gate to vss costs supply
-* rejection. Once the timer has decayed, xmtk latches it at vss.
+* gate until xmpd carries the bias block's current (no drop across xrs),
+* and a 12x mirror slews the gate while that drop is large. Both fade with
+* the timer node, so they leave no step, and a ramp slower than a few
+* microseconds never lifts the timer. Every part on the gate or ib other
+* than the pair is a PMOS or sits over n-well at vdd, because capacitance
+* from the gate to vss costs supply rejection.
 xct    vdd    timer  cap_cmim w=20u l=20u                          $ 0.6 pF with xrt gives 90 ns
 xrt    timer  vss    vss  rhigh        w=0.5u  l=50u         $ 150 kOhm
 xmip   timerb timer  vdd  vdd  sg13_lv_pmos w=0.15u l=10u  ng=1   $ weak, so timerb stays low until the tail is nearly off

@@ -73,6 +73,11 @@ def integrator_read(wave, period, edge, settle, length, delay, full_scale, outpu
     at the instants and the input's mean over each interval, in units of
     full scale.
     """
+    # the last instant must lie inside the record
+    room = (wave["time"][-1] - edge) / period - (settle + length) - delay
+    span = min(span, math.floor(room / step) * step)
+    if span < 0:
+        raise MeasurementError(f"the record ends {-room:.2f} T before the last change of d it needs")
     best = None
     for offset in np.arange(0.0, span + step / 2, step):
         instants = edge + (np.arange(settle, settle + length + 1) + delay + offset) * period

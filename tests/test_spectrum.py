@@ -161,6 +161,21 @@ def test_x1_is_read_where_dac1_switches_not_where_d_changes(tmp_path):
     assert abs(at_d - aligned["boundary"]) > 0.02
 
 
+def cut(wave, end):
+    keep = wave["time"] <= end
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def test_x1_read_stays_inside_a_record_that_ends_early(tmp_path):
+    # 0.2 T of room after the last change of d, DAC1 at 0.13 T after it
+    wave = read_wave(write_wave(tmp_path / "w.txt", delay=0.53, dac=0.66))
+    short = cut(wave, 25e-12 + (288 + 0.53 + 0.2) * 3.125e-9)
+    figures = measure(short, 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+    assert figures["x1_read_t"] == pytest.approx(0.66, abs=0.015)
+    with pytest.raises(MeasurementError, match="record ends"):
+        measure(cut(wave, 25e-12 + (288 + 0.4) * 3.125e-9), 3.125e-9, 25e-12, 32, 256, 1.2, 3, 8, 0.5)
+
+
 def test_integrator_residual_is_least_where_the_increments_hold_one_code():
     rng = np.random.default_rng(3)
     outputs = rng.choice([-1.0, -1 / 3, 1 / 3, 1.0], 64)
