@@ -36,11 +36,10 @@ vclk   ck    0      pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk   ck    clk    50
 
 * input tone, 50 Ohm per side
-* noise.spice holds the input-referred thermal noise in series with the
-* tone, written by benches/loop_run.py from the int1 block run's .noise.
+* benches/loop_run.py adds the input-referred thermal noise between sp0 and
+* sp and between sn0 and sn, from the int1 block run's .noise.
 vinp   sp0   0      sin(0.6 {apeak} {fin} 0 0 {tone_phase})
 vinn   sn0   0      sin(0.6 {-apeak} {fin} 0 0 {tone_phase})
-.include noise.spice
 rinp   sp    inp    50
 rinn   sn    inn    50
 

@@ -41,9 +41,8 @@ def main():
         parameters = Parameters.from_blocks(blocks.measure(header, netlist, os.path.join(folder, "blocks")))
         model = mean(short_records(parameters))
 
-        with open(os.path.join(folder, "noise.spice"), "w") as stream:
-            stream.write(pwl_sources(parameters.noise_in_psd, NOISE_STEP, NOISE_STOP, NOISE_SEED))
-        log = spice.run(spice.body(DECK), folder, "loop", header, netlist, minutes=35)
+        noise = pwl_sources(parameters.noise_in_psd, NOISE_STEP, NOISE_STOP, NOISE_SEED)
+        log = spice.run(spice.body(DECK) + "\n" + noise, folder, "loop", header, netlist, minutes=35)
         power = spice.figures(log, ["power_mw", "vdd_power_mw"], "loop")
         figures = measure_loop(read_wave(os.path.join(folder, "loop_wave.txt")), vdd)
     except (MeasurementError, ValueError, spice.SpiceError, blocks.BlockError) as error:
