@@ -107,10 +107,6 @@ xmse   slew   timer  vss  vss  sg13_lv_nmos w=20u   l=0.13u ng=1  $ wide, so the
 xmsi   pull   timerb gate vdd  sg13_lv_pmos w=10u   l=0.13u ng=1  $ keeps xmsc's drain off the gate in operation
 xmcl   ib     ib     gate vdd  sg13_lv_pmos w=1u    l=0.5u ng=1   $ limits how far ib falls below the gate, so it recovers in time
 
-* vcas and nd settling after a supply ramp
-xmvc   vcas   timer  vss  vss  sg13_lv_nmos w=1u    l=4u   ng=1   $ brings vcas down before nd and xmnc are up
-xmnu   vdd    timer  nd   vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ lifts nd before xmpc conducts
-
 * wiring, estimate
 cx2    x2     vss    10f                                           $ wire estimate, cascode to switch pair
 cx1    x1     vss    10f
