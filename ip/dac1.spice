@@ -4,14 +4,13 @@
 .subckt dac1 vdd vss vgp vgn d2 d1 d0 d2b d1b d0b ib
 
 * PMOS reference, 10 uA sunk by the bias block
-xmpd   ib     gate   vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 18 fingers of 2.4 um against 60 per unit sets 10:33.3
-xrs    gate   ib     vdd  rhigh        w=0.5u  l=34u         $ 100 kOhm closes the diode, 1 V per 10 uA of start-up error
-xmcap  vdd    gate   vdd  vdd  sg13_lv_pmos w=40u   l=10u  ng=4   $ 400 um2 of gate to vdd, so the gate follows the supply at 2.5 MHz
+xmpd   ib     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 18 fingers of 2.4 um against 60 per unit sets 10:33.3
+xmcap  vdd    ib     vdd  vdd  sg13_lv_pmos w=40u   l=10u  ng=4   $ 400 um2 of gate to vdd, so ib follows the supply at 2.5 MHz
 
 * unit current sources
-xmu2   s2     gate   vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ 33.3 uA; 576 um2 for 0.3% unit sigma
-xmu1   s1     gate   vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ own instance, so each unit draws its own mismatch
-xmu0   s0     gate   vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60
+xmu2   s2     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ 33.3 uA; 576 um2 for 0.3% unit sigma
+xmu1   s1     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ own instance, so each unit draws its own mismatch
+xmu0   s0     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60
 
 * cascodes, gate held at vcas
 * The cascode gate carries no switching charge, so the units' drains do not
@@ -65,7 +64,7 @@ xlq0a  ap0    d0b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xlq0b  gp0    gn0    ap0  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * common-mode sinks, 50 uA a side
-xmpc   nc     gate   vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 10 uA copy into the NMOS reference
+xmpc   nc     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 10 uA copy into the NMOS reference
 xmkc   nd     vcas   nc   nc   sg13_lv_pmos w=32u   l=0.3u ng=8   $ units' cascode density; xmpc's Cgd then sees a node that follows vdd, not nd
 xmnd   nd     nd     vss  vss  sg13_lv_nmos w=8u    l=4u   ng=4   $ NMOS reference, Vgs about 0.55 V
 xmcp   vgp    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ 5x the reference; Vds 0.6 V keeps it saturated at every corner
@@ -75,37 +74,9 @@ xmcn   vgn    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ own instance
 * vcas has a second stable state near vdd, with xmkc off, no current into
 * nd and xmnc off, which a supply ramp can leave DAC1 in. st is high while
 * nd is low and pulls vcas down until nd conducts.
-xmtl   st     gate   vdd  vdd  sg13_lv_pmos w=0.6u  l=4u   ng=1   $ 0.14 uA from the gate; a 2.4 um load cost 0.2 dB of supply rejection
+xmtl   st     ib     vdd  vdd  sg13_lv_pmos w=0.6u  l=4u   ng=1   $ 0.14 uA from ib; a 2.4 um load cost 0.2 dB of supply rejection
 xmts   st     nd     vss  vss  sg13_lv_nmos w=1u    l=4u   ng=1   $ xmnd's density, 1.25 uA holds st at 11 to 15 mV in operation
 xmtp   vcas   st     vss  vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ st of 0.35 V already pulls vcas down at slow_cold
-
-* gate settling after a supply ramp
-* The reference alone settles the units' 20 pF gate with a 160 ns time
-* constant. For about 100 ns after a fast ramp, a transconductor drives the
-* gate until xmpd carries the bias block's current (no drop across xrs),
-* and a 12x mirror slews the gate while that drop is large. Both fade with
-* the timer node, so they leave no step, and a ramp slower than a few
-* microseconds never lifts the timer. Every part on the gate or ib other
-* than the pair is a PMOS or sits over n-well at vdd, because capacitance
-* from the gate to vss costs supply rejection.
-xct    vdd    timer  cap_cmim w=20u l=20u                          $ 0.6 pF with xrt gives 90 ns
-xrt    timer  vss    vss  rhigh        w=0.5u  l=50u         $ 150 kOhm
-xmip   timerb timer  vdd  vdd  sg13_lv_pmos w=0.15u l=10u  ng=1   $ weak, so timerb stays low until the tail is nearly off
-xmin   timerb timer  vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-xmtk   timer  timerb vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  $ holds the timer at vss in operation, so ripple through xct never reaches the tail
-
-xmot   tail   timer  vss  vss  sg13_lv_nmos w=4u    l=0.5u ng=1   $ tail current fades with the timer
-xmo1   mirror ib     tail vss  sg13_lv_nmos w=0.5u  l=0.5u ng=1   $ small pair, because its gates load ib and the gate toward vss
-xmo2   gate   gate   tail vss  sg13_lv_nmos w=0.5u  l=0.5u ng=1
-xmo3   mirror mirror vdd  vdd  sg13_lv_pmos w=4u    l=0.5u ng=1
-xmo4   gate   mirror vdd  vdd  sg13_lv_pmos w=3.9u  l=0.5u ng=1   $ 2.5% narrower than xmo3 against the pair's unequal drain voltages
-
-xmsa   sense  ib     gate vdd  sg13_lv_pmos w=6u    l=0.13u ng=1  $ on for large drops only
-xmsb   sense  sense  slew vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xmsc   pull   sense  slew vss  sg13_lv_nmos w=6u    l=0.13u ng=1  $ 12x the sense current slews the gate
-xmse   slew   timer  vss  vss  sg13_lv_nmos w=20u   l=0.13u ng=1  $ wide, so the enable never limits the slew
-xmsi   pull   timerb gate vdd  sg13_lv_pmos w=10u   l=0.13u ng=1  $ keeps xmsc's drain off the gate in operation
-xmcl   ib     ib     gate vdd  sg13_lv_pmos w=1u    l=0.5u ng=1   $ limits how far ib falls below the gate, so it recovers in time
 
 * wiring, estimate
 cx2    x2     vss    10f                                           $ wire estimate, cascode to switch pair
