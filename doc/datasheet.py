@@ -208,6 +208,18 @@ def per_corner(run, build):
     return text
 
 
+def startup(run, build):
+    lines = []
+    for corner in CORNERS:
+        found = logged(build, "startup", corner, ["settle_fast_ns", "settle_100us_ns", "settle_bias_ramp_ns", "startup_error_pct"])
+        lines.append((corner, f"{found['settle_fast_ns']:.0f}", f"{max(found['settle_100us_ns'], 0):.0f}",
+                      f"{max(found['settle_bias_ramp_ns'], 0):.0f}", f"{found['startup_error_pct']:.4f}"))
+    return table(f"DAC1's full-scale current after a supply ramp from 0 V, code 111, from the startup bench of the {run}. "
+                 "Times are from the end of each ramp to the current's last exit from 0.5% of its operating point (0 where "
+                 "it was inside before the ramp ended), and the error is the worst of the three ramps 2 us after each.",
+                 ("Corner", "10 ns ramp (ns)", "100 us ramp (ns)", "100 us ramp with IBIAS (ns)", "Error at 2 us (%)"), lines)
+
+
 def noise(run, build):
     lines = []
     for corner in CORNERS:
@@ -229,7 +241,7 @@ def noise(run, build):
 
 def main(run, build, records_run, records_path, out):
     try:
-        text = "\n".join([results(run, build), models(run, build), per_corner(run, build), noise(run, build),
+        text = "\n".join([results(run, build), models(run, build), per_corner(run, build), startup(run, build), noise(run, build),
                           records(records_run, records_path)])
     except (DatasheetError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

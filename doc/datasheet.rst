@@ -98,18 +98,16 @@ ip/bias.spice and the blocks' own diodes, except the cascode bias of DAC1
 (vcas). vcas is held through DAC1's own cascode xmkc and also has a stable
 state with no current, so a start-up path in ip/dac1.spice (xmtl, xmts and
 xmtp) pulls vcas down while DAC1's NMOS reference carries no current, and
-is off in operation. After a supply ramp from 0 V in 10 ns or in 100 us,
-DAC1's full-scale current is within 0.002% of its operating point 2 us
-after the ramp at every corner. After the 10 ns ramp it is within 1% from
-0.71 to 1.05 us on (startup bench, row dac1_startup, in the CI run of
-commit e71283f).
+is off in operation. The start-up table of section 4 gives DAC1's
+full-scale current after a supply ramp from 0 V at each corner, with code
+111 and the virtual grounds held at 0.6 V.
 
-DAC1's reference node ib sets that time. It is slow by design, because
-its pole filters the supply ripple that the psr rows measure. At slow_cold
-the modulator therefore converts from about 0.6 us after a 10 ns ramp, and
-a record that starts 32 periods after the ramp reads 2.4 dB (``make
-startup`` at commit e5293b0). Converting within 32 periods of power-up is
-not met (signoff/pending).
+DAC1's reference node ib sets the settling time, with a time constant of
+about 150 ns (scratch run), because the 10 uA diode xmpd alone moves the
+units' gate. At slow_cold the loop's record that starts 32 periods after a
+10 ns ramp reads 2.3 dB with a tone gain of +4.3 dB (``make
+startup`` at commit ffdea60). Converting within 32 periods of power-up is
+not met (signoff/pending). The start-up bench has no mismatch run.
 
 4. Performance
 ==============
@@ -137,12 +135,12 @@ and not kept.
 The model takes every figure of its table from block runs at the corner.
 Its Gm-C is fed from the bias block, as in the modulator, and reads 7% more
 Gm at tt than the gmc bench, whose Gm-C has an ideal 10 uA bias (59.4
-against 55.6 uS in the CI run of commit e71283f).
+against 55.6 uS in the CI run of commit ffdea60).
 
-model_agreement is missed in that run at tt (5.08 dB) and at slow_hot
-(5.66 dB). It compares one transistor record with the model's mean, and
-single records scatter by 3 to 7 dB with the tone's phase (README,
-section 1).
+model_agreement compares one transistor record with the model's mean.
+A single 256-period record scatters with a standard deviation of 2.3 to
+2.9 dB, so a loop that follows its model misses the row in about one run
+in five (README, section 1).
 
 After a 1.2 FS tone (3.75 MHz) for 1000 periods, the transistor loop at tt
 converts a -6 dBFS tone again 5 periods after the burst ends (``make
@@ -165,7 +163,8 @@ Every SNDR row uses 0.5 Vpp, which is -6 dBFS at tt and lies at least
 The published loop is third order with a 4-bit quantizer at 4 GHz, DAC1
 one period and DAC2 half a period after the sample (Bolatkale et al.,
 sections II-A, II-B and III-B). iron-delta is second order with a 2-bit
-quantizer at 320 MHz and both DACs at about 0.55 T. The ideal-loop table of
+quantizer at 320 MHz, d and DAC2 at 0.52 to 0.55 T and DAC1's current 0.05 to
+0.08 T later. The ideal-loop table of
 section 4 gives the model's figure for each step from the published loop
 to this one, at the same OSR of 16. The ideal loops there have the
 published loop's pure integrators and noise-transfer zeros at DC, without
@@ -183,9 +182,9 @@ same reason, because only the order or the resolution would raise it.
 ========
 
 The plots below are made by committed scripts. The transistor spectrum at
-tt comes from the CI run of commit e71283f (doc/plot_spectrum.py, 44.8 dB),
+tt comes from the CI run of commit ffdea60 (doc/plot_spectrum.py, 45.7 dB),
 the model's spectrum and its SNDR against level from ``make records`` at
-commit 25e0536 (doc/plot_records.py), and the drawn core from
+commit 42e0c63 (doc/plot_records.py), and the drawn core from
 layout/qcore.py.
 
 .. image:: loop_spectrum_tt.png

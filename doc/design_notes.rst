@@ -197,34 +197,43 @@ adds or loses in % of a unit's charge in a period. The figures are from
    * - With the start-up path, the loop at slow_cold converts from about
        0.6 us after a 10 ns supply ramp, and the record that starts 32
        periods after the ramp reads 2.4 dB with a tone gain of +4.3 dB
-       (``make startup`` at commit e5293b0). The row is missed.
+       (``make startup`` at commit e5293b0).
      - DAC1's full scale settles within 1% only 0.71 to 1.05 us after the
-       ramp. Its reference node ib (about 10 pF under the 10 uA diode
-       xmpd, a 150 ns time constant in a scratch run) is slow by design,
-       because that pole filters the supply ripple at 2.5 MHz that the psr
-       rows measure.
-     - None kept after three attempts in scratch copies at commit e71283f.
-       A 100 uA reference (xmpd and the bias block's sink ten times wider)
-       with a stronger start-up read 41.5 dB, but psr fell to 38.1 dB at
-       tt and 34.4 dB at slow_hot. The stronger start-up alone (an ib
-       pull-down and a coupling capacitor on st) overshot ib and read
-       9.9 dB. A start-up mode that bypasses the pole and is released on a
-       timer is left open in signoff/pending.
+       ramp, because the 10 uA diode xmpd alone moves the units' gate
+       (ib, a 150 ns time constant in a scratch run).
+     - None kept. A servo on the gate for about 100 ns after a fast ramp,
+       released by an RC timer (xct, xrt) that a slow ramp never lifts:
+       a transconductor held the drop across a 100 kOhm resistor in
+       xmpd's diode loop at zero and a 12x mirror slewed the gate. With
+       two timer-driven devices that pulled vcas down and nd up (xmvc,
+       xmnu) it read 44.0 dB and -0.16 dB (commit 0fc109e), without them
+       30.7 dB (commit 2675c4f). Earlier: a 100 uA reference with a
+       stronger start-up (41.5 dB, but psr 38.1 dB at tt), an ib pull-down
+       (overshoot, 9.9 dB), the transconductor with a bypass switch (2 to
+       36% off as it faded), and NMOS parts on the gate (psr 1.9 dB lower
+       at tt, 2.4 dB at fast_hot).
+   * - With the servo, block runs of the model under mismatch at
+       slow_cold did not converge. The quantizer run spent 35 CPU minutes
+       in a transient operating point (CI run of commit bd18658, stopped),
+       and without xmvc and xmnu the int1 run landed in a state with
+       C1 = 1.55 pF and a negative C_vg (CI run of commit 2675c4f).
+     - Gmin and source stepping failed in their operating points. A copy
+       of the quantizer deck ended in about 1.5 minutes with the earlier
+       DAC1, and also without xmvc and xmnu, but hung with either of the
+       two left in.
+     - The servo was taken out again (commit ffdea60), so the loop after
+       a ramp stays open (signoff/pending).
    * - With the start-up path, model_agreement read 5.08 dB at tt and
        5.66 dB at slow_hot (CI run of commit e71283f), where commit d6ebba2
        reads 4.95 and 0.15 dB on the same machine.
-     - The row takes one record at tone phase 0, and the start-up path
-       moves that record as any netlist change does. Phases 0, 6.75, 14.85
-       and 22.95 degrees read 44.81, 49.38, 46.88 and 48.56 dB at tt and
+     - The row takes one record at tone phase 0, which any netlist change
+       moves, and the bench read x1 at the change of d, 0.13 to 0.18 T
+       before DAC1's current had switched. Phases 0, 6.75, 14.85 and
+       22.95 degrees read 44.81, 49.38, 46.88 and 48.56 dB at tt and
        41.33, 45.79, 47.39 and 41.89 dB at slow_hot (``signoff sim`` with
        ``--at tone_phase``), against model means of 49.89 and 46.99 dB.
-       The bench also reads x1 at the change of d, before DAC1 has
-       switched. Read again where the integrator fit's residual is least
-       (0.66 T at tt, 0.72 T at slow_hot), the CI records give 49.38 and
-       41.76 dB (scratch script, not kept).
-     - None yet. The reading of x1 alone would leave slow_hot 5.23 dB
-       from the model, so the row fails CI until the drawn core's loss at
-       slow_hot is mended as well.
+     - x1 read where DAC1 has switched, DAC1's own delay in the model and
+       the noise sources in the transient (section 1.5).
 
 In ip/bias.spice, xmn1 has a gds of 3.4 uS with its drain moving with vdd,
 so every PMOS mirror output moves by about 30% per volt at low frequency
@@ -267,6 +276,33 @@ revision.
      - 25 transients of 1.8 ns each at a 5 ps step.
      - The clock edge at 0.1 ns, each transient stopped at 1.5 ns, steps up
        to 20 ps (2.1 minutes, one threshold moved by one 0.47 mV step).
+   * - The loop bench's integrator term was wrong whenever the codes at
+       a record's two ends differed.
+     - x1 was read at the change of d, while DAC1's current finishes
+       switching 0.63 to 0.72 T after the edge, so each increment of x1
+       spanned two codes. The model switched DAC1 with d.
+     - x1 is read at the instant, up to 0.4 T after the change of d, where
+       the integrator fit leaves the least residual (x1_read_t), and the
+       model's quantizer run measures DAC1's delay from d to the halfway
+       point of its current, 0.048 T at fast_hot to 0.079 T at slow_hot.
+       Read so, the waveforms of the CI run of commit e71283f give
+       49.38 dB at tt against a model mean of 49.31 dB, and 41.76 dB at
+       slow_hot against 46.79 dB (commit 23772b3).
+   * - With DAC1's start-up servo (commit 0fc109e), the loop at slow_hot
+       read 52.08 dB against a model mean of 46.41 dB, 5.68 dB above it
+       (``signoff sim ... loop --samples 0``).
+     - A single 256-period record scatters. Its noise lies mostly in bins
+       7 and 8, so it rests on few degrees of freedom. 400 model records a
+       corner with the block runs of that commit have a standard deviation
+       of 2.3 to 2.9 dB, and 2.5% (slow_cold) to 9.7% (fast_hot) of them
+       lie more than 5 dB from the mean of the first 32.
+     - None for the scatter. The transient had no thermal noise, while the
+       model's records carry it, so the loop bench now adds the int1 block
+       run's input-referred noise as seeded PWL sources (irondelta/
+       noise.py). The next run at commit 42e0c63 read 0.36 dB (tt),
+       2.76 dB (slow_cold), 3.83 dB (slow_hot) and 0.99 dB (fast_hot) from
+       the model, and the CI run of commit ffdea60, without the servo,
+       3.61, 0.02, 2.32 and 0.13 dB.
    * - ``make startup`` read 56.1 dB at slow_cold while DAC1 had no
        current after the ramp (commit 835b673).
      - The code was a square wave following the input's sign, and its
