@@ -104,7 +104,10 @@ full-scale current after a supply ramp from 0 V at each corner, with code
 
 DAC1's reference node ib sets the settling time, with a time constant of
 about 150 ns (scratch run), because the 10 uA diode xmpd alone moves the
-units' gate. At slow_cold the loop's record that starts 32 periods after a
+units' gate. That pole also filters the bias block's current into ib,
+which carries 0.62 uA/V of supply ripple at 2.5 MHz at tt; a reference
+that follows it reads about 9 dB less psr (scratch runs of the psr deck).
+At slow_cold the loop's record that starts 32 periods after a
 10 ns ramp reads 2.3 dB with a tone gain of +4.3 dB (``make
 startup`` at commit ffdea60). Converting within 32 periods of power-up is
 not met (signoff/pending). The start-up bench has no mismatch run.

@@ -223,6 +223,22 @@ adds or loses in % of a unit's charge in a period. The figures are from
        two left in.
      - The servo was taken out again (commit ffdea60), so the loop after
        a ramp stays open (signoff/pending).
+   * - A gate boost without a latch, in a scratch copy of commit e79695f:
+       a small pair across 100 kOhm in xmpd's diode loop, faded by an RC
+       timer, PMOS-only slew paths, and st pulled up from a PMOS whose
+       gate is at vss. make startup read 49.5 dB and -0.18 dB, the startup
+       bench 133 to 247 ns to 0.5%, psr within 0.6 dB of the CI run of
+       commit ffdea60 at each corner. The model's int1 block run failed
+       at slow_cold samples 1 and 2 (no operating point; C_vg < 0).
+     - The block decks' operating points at slow_cold under mismatch are
+       marginal: the 100 kOhm resistor alone made the quantizer deck fail
+       at sample 1, which nodesets on DAC1's nodes cured; they did not
+       cure int1's. An NMOS drain on the gate cost up to 2.6 dB of psr,
+       and a reference that follows the bias block's current 9 dB (it
+       carries 0.62 uA/V at 2.5 MHz at tt).
+     - Not kept. The int1 and quantizer decks need an operating point
+       that does not hang on gmin stepping before this boost can be
+       tried again.
    * - With the start-up path, model_agreement read 5.08 dB at tt and
        5.66 dB at slow_hot (CI run of commit e71283f), where commit d6ebba2
        reads 4.95 and 0.15 dB on the same machine.
