@@ -4,13 +4,16 @@
 .subckt dac1 vdd vss vgp vgn d2 d1 d0 d2b d1b d0b ib
 
 * PMOS reference, 10 uA sunk by the bias block
-xmpd   ib     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 18 fingers of 2.4 um against 60 per unit sets 10:33.3
-xmcap  vdd    ib     vdd  vdd  sg13_lv_pmos w=40u   l=10u  ng=4   $ 400 um2 of gate to vdd, so ib follows the supply at 2.5 MHz
+* The diode closes through xrs, so the units' gate g equals ib in operation
+* and the drop across xrs measures xmpd's current error after a supply ramp.
+xmpd   ib     g      vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 18 fingers of 2.4 um against 60 per unit sets 10:33.3
+xrs    g      ib     vdd  rhigh        w=0.5u  l=34u         $ 100 kOhm, 1 V per 10 uA of error; over n-well at vdd
+xmcap  vdd    g      vdd  vdd  sg13_lv_pmos w=40u   l=10u  ng=4   $ 400 um2 of gate to vdd, so the gate follows the supply at 2.5 MHz
 
 * unit current sources
-xmu2   s2     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ 33.3 uA; 576 um2 for 0.3% unit sigma
-xmu1   s1     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ own instance, so each unit draws its own mismatch
-xmu0   s0     ib     vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60
+xmu2   s2     g      vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ 33.3 uA; 576 um2 for 0.3% unit sigma
+xmu1   s1     g      vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60  $ own instance, so each unit draws its own mismatch
+xmu0   s0     g      vdd  vdd  sg13_lv_pmos w=144u  l=4u   ng=60
 
 * cascodes, gate held at vcas
 * The cascode gate carries no switching charge, so the units' drains do not
@@ -64,7 +67,7 @@ xlq0a  ap0    d0b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xlq0b  gp0    gn0    ap0  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * common-mode sinks, 50 uA a side
-xmpc   nc     ib     vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 10 uA copy into the NMOS reference
+xmpc   nc     g      vdd  vdd  sg13_lv_pmos w=43.2u l=4u   ng=18  $ 10 uA copy into the NMOS reference
 xmkc   nd     vcas   nc   nc   sg13_lv_pmos w=32u   l=0.3u ng=8   $ units' cascode density; xmpc's Cgd then sees a node that follows vdd, not nd
 xmnd   nd     nd     vss  vss  sg13_lv_nmos w=8u    l=4u   ng=4   $ NMOS reference, Vgs about 0.55 V
 xmcp   vgp    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ 5x the reference; Vds 0.6 V keeps it saturated at every corner
@@ -74,9 +77,40 @@ xmcn   vgn    nd     vss  vss  sg13_lv_nmos w=40u   l=4u   ng=20  $ own instance
 * vcas has a second stable state near vdd, with xmkc off, no current into
 * nd and xmnc off, which a supply ramp can leave DAC1 in. st is high while
 * nd is low and pulls vcas down until nd conducts.
-xmtl   st     ib     vdd  vdd  sg13_lv_pmos w=0.6u  l=4u   ng=1   $ 0.14 uA from ib; a 2.4 um load cost 0.2 dB of supply rejection
-xmts   st     nd     vss  vss  sg13_lv_nmos w=1u    l=4u   ng=1   $ xmnd's density, 1.25 uA holds st at 11 to 15 mV in operation
+xmtl   st     vss    vdd  vdd  sg13_lv_pmos w=0.15u l=10u  ng=1   $ 0.4 to 0.7 uA; its gate at vss lifts st with the supply, before the units' gate has settled
+xmts   st     nd     vss  vss  sg13_lv_nmos w=1u    l=4u   ng=1   $ xmnd's density, holds st at 27 to 65 mV in operation
 xmtp   vcas   st     vss  vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ st of 0.35 V already pulls vcas down at slow_cold
+
+* gate settling after a supply ramp
+* The 10 uA diode alone settles the units' 20 pF gate with a 150 ns time
+* constant, which the psr rows need: that pole filters the bias block's
+* current. For about 150 ns after a fast ramp, while the timer node tmr is
+* high, a pair drives g until the drop across xrs is nulled, that is until
+* xmpd carries the bias block's current, and a mirror slews g down while the
+* drop is large. The pair fades with tmr, and a ramp slower than a few
+* microseconds never lifts it. In operation every part is off and held at a
+* rail, and only PMOS sources and n-well touch g: an NMOS drain there cost
+* 2.6 dB of psr. A pull-up slew path was left out: it left the model's int1
+* run at slow_cold under mismatch without an operating point.
+xct    vdd    tmr    cap_cmim w=20u l=20u                          $ 0.6 pF; with xrt's 250 kOhm about 150 ns
+xrt    tmr    vss    vss  rhigh        w=0.5u  l=85u         $ tmr at vss in operation, no latch, one DC state
+xmip   tmrb   tmr    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ inverter: tmrb low while tmr is high
+xmin   tmrb   tmr    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+
+xmot   tl     tmr    vss  vss  sg13_lv_nmos w=4u    l=0.5u ng=1   $ tail fades with tmr
+xmo1   mir    ib     tl   vss  sg13_lv_nmos w=1u    l=0.5u ng=1   $ small pair, whose gain times xrs sets the loop; 1 um for current at 0.54 V at slow_cold
+xmo2   g      g      tl   vss  sg13_lv_nmos w=1u    l=0.5u ng=1
+xmo3   mir    mir    vdd  vdd  sg13_lv_pmos w=4u    l=0.5u ng=1
+xmo4   g      mir    vdd  vdd  sg13_lv_pmos w=3.9u  l=0.5u ng=1   $ the mirror's output into the gate
+xmtc   tl     tmr    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ holds tl at vdd once tmr has decayed, so the pair is off, not floating
+xmmc   mir    tmr    vdd  vdd  sg13_lv_pmos w=0.15u l=2u   ng=1   $ holds mir at vdd; weak, so the mirror stays balanced while the pair fades
+
+xmsa   sn     ib     g    vdd  sg13_lv_pmos w=4u    l=0.13u ng=1   $ on while ib is a threshold below g, xmpd far below 10 uA
+xmsb   sn     sn     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+xrsb   sn     vss    vss  rhigh        w=0.5u  l=340u        $ 1 MOhm holds sn at vss in operation
+xmsc   pq     sn     vss  vss  sg13_lv_nmos w=12u   l=0.13u ng=2   $ 80x the sense current slews the gate down
+xmsw   pq     tmrb   g    vdd  sg13_lv_pmos w=24u   l=0.13u ng=4   $ keeps xmsc's drain off the gate in operation
+xmcl   ib     ib     g    vdd  sg13_lv_pmos w=1u    l=0.5u ng=1   $ limits how far ib falls below the gate, so it recovers in time
 
 * wiring, estimate
 cx2    x2     vss    10f                                           $ wire estimate, cascode to switch pair
