@@ -201,17 +201,14 @@ adds or loses in % of a unit's charge in a period. The figures are from
      - DAC1's full scale settles within 1% only 0.71 to 1.05 us after the
        ramp, because the 10 uA diode xmpd alone moves the units' gate
        (ib, a 150 ns time constant in a scratch run).
-     - None kept. A servo on the gate for about 100 ns after a fast ramp,
-       released by an RC timer (xct, xrt) that a slow ramp never lifts:
-       a transconductor held the drop across a 100 kOhm resistor in
-       xmpd's diode loop at zero and a 12x mirror slewed the gate. With
-       two timer-driven devices that pulled vcas down and nd up (xmvc,
-       xmnu) it read 44.0 dB and -0.16 dB (commit 0fc109e), without them
-       30.7 dB (commit 2675c4f). Earlier: a 100 uA reference with a
-       stronger start-up (41.5 dB, but psr 38.1 dB at tt), an ib pull-down
-       (overshoot, 9.9 dB), the transconductor with a bypass switch (2 to
-       36% off as it faded), and NMOS parts on the gate (psr 1.9 dB lower
-       at tt, 2.4 dB at fast_hot).
+     - A boost for about 150 ns after a fast ramp, released by an RC
+       timer (xct, xrt) that a slow ramp never lifts: a small pair nulls
+       the drop across xrs, 100 kOhm in xmpd's diode loop, and an 80x
+       mirror slews the gate down while the drop is large. make startup
+       reads 48.85 dB and -0.18 dB, and DAC1 is within 0.5% 112 to 235 ns
+       after the ramp (runs on the netlist of commit e99fca2). Not kept
+       before: a 100 uA reference (41.5 dB, psr 38.1 dB at tt), an ib
+       pull-down (9.9 dB), a bypass switch (2 to 36% off as it faded).
    * - With the servo, block runs of the model under mismatch at
        slow_cold did not converge. The quantizer run spent 35 CPU minutes
        in a transient operating point (CI run of commit bd18658, stopped),
@@ -221,24 +218,20 @@ adds or loses in % of a unit's charge in a period. The figures are from
        of the quantizer deck ended in about 1.5 minutes with the earlier
        DAC1, and also without xmvc and xmnu, but hung with either of the
        two left in.
-     - The servo was taken out again (commit ffdea60), so the loop after
-       a ramp stays open (signoff/pending).
-   * - A gate boost without a latch, in a scratch copy of commit e79695f:
-       a small pair across 100 kOhm in xmpd's diode loop, faded by an RC
-       timer, PMOS-only slew paths, and st pulled up from a PMOS whose
-       gate is at vss. make startup read 49.5 dB and -0.18 dB, the startup
-       bench 133 to 247 ns to 0.5%, psr within 0.6 dB of the CI run of
-       commit ffdea60 at each corner. The model's int1 block run failed
-       at slow_cold samples 1 and 2 (no operating point; C_vg < 0).
+     - The servo was taken out (commit ffdea60). The boost of commit
+       e99fca2 has no latch, every part of it is held at a rail in
+       operation, and it has no pull-up slew path (next row).
+   * - A pull-up slew path on the gate (three mirrors) left the int1 block
+       run at slow_cold samples 1 and 2 without an operating point, or at
+       C_vg < 0 (scratch block runs). NMOS parts on the gate cost psr: a
+       24 um drain 2.6 dB, an idling pair 2.4 dB at tt.
      - The block decks' operating points at slow_cold under mismatch are
-       marginal: the 100 kOhm resistor alone made the quantizer deck fail
-       at sample 1, which nodesets on DAC1's nodes cured; they did not
-       cure int1's. An NMOS drain on the gate cost up to 2.6 dB of psr,
-       and a reference that follows the bias block's current 9 dB (it
-       carries 0.62 uA/V at 2.5 MHz at tt).
-     - Not kept. The int1 and quantizer decks need an operating point
-       that does not hang on gmin stepping before this boost can be
-       tried again.
+       marginal (100 kOhm alone made the quantizer deck fail at sample 1).
+       Capacitance from the gate to vss passes the supply ripple to the
+       units.
+     - Left out; only PMOS sources and n-well touch the gate. With the
+       DAC1 of commit e99fca2 the block runs converge on the cells of all
+       nine loop folders of the CI run of commit ffdea60 (scratch script).
    * - With the start-up path, model_agreement read 5.08 dB at tt and
        5.66 dB at slow_hot (CI run of commit e71283f), where commit d6ebba2
        reads 4.95 and 0.15 dB on the same machine.

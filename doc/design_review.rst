@@ -256,8 +256,9 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
      - After a supply ramp from 0 V, DAC1's cascode bias stayed without
        current at slow_cold, and the loop gave a square wave.
      - serious
-     - A start-up path on vcas. The loop within 32 periods of a ramp is
-       still open (design notes 1.4).
+     - A start-up path on vcas, and a timer-released boost on the units'
+       gate; the loop reads 48.85 dB 32 periods after a 10 ns ramp
+       (design notes 1.4).
      - startup bench (row dac1_startup), ``make startup``
    * - 11
      - The loop bench read x1 at the change of d, before DAC1 had

@@ -62,7 +62,7 @@ The decision time is met as extracted at every corner, within 7% of the schemati
 | dac1_startup | <= 5% | 0.0016% | slow_hot | met |
 | psr_corners | >= 40 dB | 43.66 dB | slow_hot, nominal, DAC1 at code 011 | met |
 
-dac1_startup runs DAC1 with the bias block from a supply ramp of 10 ns and of 100 us from 0 V, and compares its full-scale current 2 us after the ramp with its operating point. The datasheet's start-up table (section 4) gives, from the same run, the time after each ramp at which it stays within 0.5%. The loop after a supply ramp is a make target outside CI (`make startup`). At slow_cold the record that starts 32 periods after a 10 ns ramp reads 2.3 dB against 40 dB, with a tone gain of +4.3 dB (commit ffdea60), because DAC1's reference node settles within 1% only 0.71 to 1.05 us after the ramp, so that goal stays in signoff/pending (datasheet, section 3). A timer-released servo on DAC1's units' gate read 44.0 dB there, but left block runs under mismatch at slow_cold without a converged operating point and was taken out (design notes, section 1.4).
+dac1_startup runs DAC1 with the bias block from a supply ramp of 10 ns and of 100 us from 0 V, and compares its full-scale current 2 us after the ramp with its operating point. The datasheet's start-up table (section 4) gives, from the same run, the time after each ramp at which it stays within 0.5%. The loop after a supply ramp is a make target outside CI (`make startup`). At slow_cold the record that starts 32 periods after a 10 ns ramp reads 48.85 dB against 40 dB, with a tone gain of -0.18 dB (on the netlist of commit e99fca2): an RC timer in DAC1 enables, for about 150 ns after a fast ramp, a boost that settles the units' gate, which the 10 uA reference alone brought within 1% only 0.71 to 1.05 us after the ramp (datasheet, section 3; design notes, section 1.4).
 
 The loop bench prints more than its rows. Its figures at each corner, from the same run, are listed below (x1 and y are differential peaks, the loop delay is from the sampling edge to d and the x1 read is where the bench reads x1, both in periods, and the model column is the mean of 32 model records from the block runs that the loop bench makes at its corner).
 
@@ -106,7 +106,7 @@ The blocks and their files are listed below.
 | ip/ladder.spice | 12-segment rppd threshold ladder |
 | ip/dac2.spice | 3 x 98 fF loop-delay compensation DAC onto y |
 | ip/qcore.spice | three comparators, ladder, DAC2 and clock buffers |
-| ip/dac1.spice | three 33.3 uA PMOS units with static cascodes, full-swing switches and NOR-latch drivers, start-up path on the cascode bias |
+| ip/dac1.spice | three 33.3 uA PMOS units with static cascodes, full-swing switches and NOR-latch drivers, start-up path on the cascode bias, timer-released boost on the units' gate after a supply ramp |
 | ip/bias.spice | mirror bank from IBIAS |
 | ip/modulator.spice | the whole modulator |
 | layout/qcore.py | the drawn quantizer core, hand placed from the PDK's PCells (three comparators, ladder, DAC2, clock buffers) |
@@ -146,7 +146,7 @@ The make targets below set the project up and exercise it:
     make qcore    # draws the core and runs signoff/qcore.toml (DRC, LVS, extracted decision time)
     make records  # model bench at every corner, then the long model records and their plots
     make overload # 1.2 FS burst for 1000 periods on transistors at tt, 88 CPU minutes with the first drawing of the core
-    make startup  # the loop at slow_cold read 32 periods after a 10 ns supply ramp from 0 V, 16 minutes of wall time on one core with CI running, at commit ffdea60
+    make startup  # the loop at slow_cold read 32 periods after a 10 ns supply ramp from 0 V, 5.5 minutes of wall time on one core with three other benches running, on the netlist of commit e99fca2
     make flow     # the decimator through the OpenROAD flow
 
 `make sim` took 20 minutes of wall time and 19.7 CPU minutes on a fresh clone of commit d0c395f with an empty HOME (mostly the loop at tt), and it makes its plot whatever the rows read. `make bench BENCH=ota CORNER=slow_cold` runs one bench at one corner,
