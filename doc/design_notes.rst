@@ -319,6 +319,15 @@ revision.
      - The record also reads the output tone against the input
        (tone_gain_db, +8.1 dB in that record), held within 2 dB by the row
        tone_gain_after_ramp.
+   * - With DAC1's gate boost, the quantizer block run of the loop bench
+       at slow_cold sample 1 hung in a transient operating point (CI run
+       of commit e6f4dd2, 28 CPU minutes, stopped).
+     - Gmin and source stepping failed in its transients, whose nodesets
+       held only the comparators' nodes.
+     - The nodesets also hold DAC1's and the bias block's own nets
+       (model/blocks.py). The block runs then converged on the cells of
+       all nine loop folders of that run, 28 to 34 s each (scratch
+       script).
 
 1.6 Quantizer core layout
 -------------------------

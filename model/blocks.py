@@ -31,6 +31,7 @@ INNER   = re.compile(r"\.(xc[0-2])\.(\w+)")
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|\bmeas\b.*\bfailed!", re.IGNORECASE)
 NODE    = re.compile(r"^([A-Za-z_]\w*(?:\.[\w.]+)+)\s*=\s*(\S+)$")
 COMPARATOR = re.compile(r"\.xc[0-2][._]")
+BIAS_NET   = re.compile(r"^x(dac1|bias)\.\w+$")
 CLOSING = re.compile(r"^(ngspice-\S+ done|Note: Simulation executed from \.control section)$")
 
 
@@ -77,16 +78,21 @@ def last_line(text):
 
 
 def nodesets(text, deck):
-    """.nodeset lines for the comparators' nodes of an operating point printed by print all.
+    """.nodeset lines for the comparators' nodes and for the nets of DAC1 and the
+    bias block, from an operating point printed by print all.
 
-    The comparators alone are enough for a direct Newton solution. A nodeset on
-    some other nets (the ladder's n1 on the schematic core) stops ngspice with
-    'out of memory'.
+    With the comparators' nodes alone, the quantizer deck at slow_cold under
+    mismatch (sample 1) hung in a transient operating point once DAC1 had its
+    gate boost (CI run of commit e6f4dd2); with DAC1's and the bias block's own
+    nets as well it converged. Nets inside their devices are left out, and so
+    is every other net: a nodeset on some (the ladder's n1 on the schematic
+    core) stops ngspice with 'out of memory'.
     """
     lines = []
     for line in text.splitlines():
         match = NODE.match(line.strip())
-        if match and COMPARATOR.search(match[1]) and "#" not in match[1] and NUMBER.match(match[2]):
+        wanted = match and (COMPARATOR.search(match[1]) or BIAS_NET.match(match[1]))
+        if wanted and "#" not in match[1] and NUMBER.match(match[2]):
             lines.append(f".nodeset v({match[1]})={match[2]}")
     if not lines:
         raise BlockError(f"{deck}: the log holds no operating point of the comparators")

@@ -150,10 +150,11 @@ def test_stopped_run_is_explained_by_the_deck():
 
 # operating point for the nodesets
 
-def test_nodesets_take_the_comparators_nodes_only():
+def test_nodesets_take_the_comparators_nodes_and_the_bias_nets():
+    # xdac1.xccas.1 lies inside a device and xdut.xlad.n1 is the ladder's: both left out
     lines = nodesets(case("blocks_quantizer_op.log"), "quantizer_op")
-    assert lines == [".nodeset v(xdut.xc1_op)=8.7937300000e-01", ".nodeset v(xdut.xc1_srq)=6.8142299411e-01",
-                     ".nodeset v(xdut.xc0.sp)=1.0800000000e+00"]
+    assert lines == [".nodeset v(xbias.vcas)=7.2660183158e-01", ".nodeset v(xdut.xc1_op)=8.7937300000e-01",
+                     ".nodeset v(xdut.xc1_srq)=6.8142299411e-01", ".nodeset v(xdut.xc0.sp)=1.0800000000e+00"]
 
 
 def test_log_without_operating_point_fails():
@@ -232,7 +233,7 @@ def test_measure_reads_every_deck(stand_in, tmp_path):
     assert result == assemble(all_figures())
     assert set(timing) == set(FIGURES) | {"quantizer_op"}
     nodeset = (tmp_path / "run" / "blocks_quantizer.nodeset").read_text()
-    assert nodeset.startswith(".nodeset v(xdut.xc1_op)=8.7937300000e-01\n")
+    assert nodeset.startswith(".nodeset v(xbias.vcas)=7.2660183158e-01\n.nodeset v(xdut.xc1_op)=8.7937300000e-01\n")
     assert str(tmp_path / "run" / "blocks_quantizer.nodeset") in (tmp_path / "run" / "blocks_quantizer.sp").read_text()
 
 
