@@ -213,7 +213,7 @@ def startup(run, build):
     for corner in CORNERS:
         found = logged(build, "startup", corner, ["settle_fast_ns", "settle_100us_ns", "settle_bias_ramp_ns", "startup_error_pct"])
         lines.append((corner, f"{found['settle_fast_ns']:.0f}", f"{max(found['settle_100us_ns'], 0):.0f}",
-                      f"{max(found['settle_bias_ramp_ns'], 0):.0f}", f"{found['startup_error_pct']:.4f}"))
+                      f"{max(found['settle_bias_ramp_ns'], 0):.0f}", f"{found['startup_error_pct']:.2g}"))
     return table(f"DAC1's full-scale current after a supply ramp from 0 V, code 111, from the startup bench of the {run}. "
                  "Times are from the end of each ramp to the current's last exit from 0.5% of its operating point (0 where "
                  "it was inside before the ramp ended), and the error is the worst of the three ramps 2 us after each.",

@@ -144,7 +144,7 @@ and not kept.
 The model takes every figure of its table from block runs at the corner.
 Its Gm-C is fed from the bias block, as in the modulator, and reads 7% more
 Gm at tt than the gmc bench, whose Gm-C has an ideal 10 uA bias (59.4
-against 55.6 uS in the CI run of commit ffdea60).
+against 55.6 uS in the CI run of commit d5be57e).
 
 model_agreement compares one transistor record with the model's mean.
 A single 256-period record scatters with a standard deviation of 2.3 to
@@ -191,9 +191,9 @@ same reason, because only the order or the resolution would raise it.
 ========
 
 The plots below are made by committed scripts. The transistor spectrum at
-tt comes from the CI run of commit ffdea60 (doc/plot_spectrum.py, 45.7 dB),
+tt comes from the CI run of commit d5be57e (doc/plot_spectrum.py, 51.2 dB),
 the model's spectrum and its SNDR against level from ``make records`` at
-commit 42e0c63 (doc/plot_records.py), and the drawn core from
+commit d5be57e (doc/plot_records.py), and the drawn core from
 layout/qcore.py.
 
 .. image:: loop_spectrum_tt.png

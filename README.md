@@ -22,7 +22,7 @@ every benches/ deck is plain ngspice. The clock, the references and the
 
 ## 1 Results
 
-The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone beside shared/, empty HOME) of commit ffdea60 (2026-12-21, 33 minutes on 8 cores and 188 CPU minutes). Both configurations end SIGNOFF PASS. The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum over the corners.
+The table below gives every row of the specification with its worst figure and corner, from the CI run (.ci/run on a clean clone beside shared/, empty HOME) of commit d5be57e (2026-12-21, 21 minutes on 8 cores and 123 CPU minutes). Both configurations end SIGNOFF PASS. The rows of signoff/iron_delta.toml are judged with the quantizer core extracted from its layout (three comparators, ladder, DAC2 and clock buffers), and every other block on its schematic, with estimated wire loads between blocks. signoff/qcore.toml judges the drawn core on its own: DRC, LVS, extraction and the decision time. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -32,14 +32,14 @@ The table below gives every row of the specification with its worst figure and c
 | ota_pm | >= 55 deg | 75.1 deg | slow_cold | schematic | met |
 | ota_cm_pm | >= 45 deg | 49.9 deg | fast_hot | schematic | met |
 | gm_cm_pm | >= 45 deg | 51.2 deg | fast_hot | schematic, loaded by the extracted core | met |
-| psr | >= 40 dB | 46.85 dB | tt, worst of 30 samples, DAC1 at code 011 | schematic | met |
-| psr_stretch | >= 50 dB | 46.85 dB | tt, worst of 30 samples, DAC1 at code 011 | schematic | missed (stretch, gates nothing) |
-| sndr_typical | >= 40 dB | 45.7 dB | tt | extracted core in the loop | met |
-| sndr | >= 40 dB | 45.7 dB | tt | extracted core in the loop | met (47.6 dB at slow_cold, 49.1 dB at slow_hot, 50.6 dB at fast_hot) |
+| psr | >= 40 dB | 46.81 dB | tt, worst of 30 samples, DAC1 at code 011 | schematic | met |
+| psr_stretch | >= 50 dB | 46.81 dB | tt, worst of 30 samples, DAC1 at code 011 | schematic | missed (stretch, gates nothing) |
+| sndr_typical | >= 40 dB | 51.2 dB | tt | extracted core in the loop | met |
+| sndr | >= 40 dB | 44.6 dB | slow_hot | extracted core in the loop | met (51.2 dB at tt, 50.5 dB at slow_cold, 54.8 dB at fast_hot) |
 | power | <= 10 mW | 4.79 mW | tt | extracted core in the loop | met |
-| model_agreement | <= 5 dB | 3.61 dB | tt | model against the transistor loop | met (0.02 dB at slow_cold, 2.32 dB at slow_hot, 0.13 dB at fast_hot) |
-| model_sndr | >= 46 dB | 46.7 dB | slow_hot | model, worst of 8 draws | met |
-| model_sndr_stretch | >= 50 dB | 46.7 dB | slow_hot | model, worst of 8 draws | missed (stretch, gates nothing) |
+| model_agreement | <= 5 dB | 4.62 dB | fast_hot | model against the transistor loop | met (1.22 dB at tt, 2.75 dB at slow_cold, 1.85 dB at slow_hot) |
+| model_sndr | >= 46 dB | 46.8 dB | slow_hot | model, worst of 8 draws | met |
+| model_sndr_stretch | >= 50 dB | 46.8 dB | slow_hot | model, worst of 8 draws | missed (stretch, gates nothing) |
 | decimator_bench | 0 mismatches | 0 | logic | Icarus, the model's bitstream | met |
 | decimator_reset | 0 unknown outputs | 0 | logic | Icarus | met |
 | flow_setup | >= 0 ns | 0.647 ns | slow and fast, 5% derate | routed decimator | met |
@@ -48,19 +48,19 @@ The table below gives every row of the specification with its worst figure and c
 
 The supply rejection is read with DAC1 held at code 011, one net unit, the static code nearest a zero input. At the full-scale codes 000 and 111 the three units follow the supply together, and the rejection falls below 40 dB at tt and at the slow corners (datasheet, section 4).
 
-model_agreement compares one transistor record, at tone phase 0, with the mean of 32 model records. The loop bench reads x1 where DAC1 has switched (the instant of least integrator-fit residual, 0.63 to 0.72 T after the edge), the model switches DAC1 its own measured delay after d, and the transient carries the int1 block run's input-referred thermal noise as seeded PWL sources, as the model's records do (design notes, section 1.5). In the run above the transistor record lies 3.61 dB below the model's mean at tt, 0.02 dB below at slow_cold, 2.32 dB above at slow_hot and 0.13 dB above at fast_hot. A single 256-period record still scatters, because its noise sits mostly in bins 7 and 8: 400 model records a corner have a standard deviation of 2.3 to 2.9 dB, and 2.5% (slow_cold) to 9.7% (fast_hot) of them lie more than 5 dB from the mean of the first 32 (model/bench.py's records with the block runs of commit 0fc109e, scratch script). A loop that follows its model therefore misses this row in about one CI run in five, and a change of the netlist or of the bench moves the record. With DAC1's start-up servo and without the noise sources, slow_hot read 5.68 dB above the model (commit 0fc109e, design notes, section 1.5).
+model_agreement compares one transistor record, at tone phase 0, with the mean of 32 model records. The loop bench reads x1 where DAC1 has switched (the instant of least integrator-fit residual, 0.63 to 0.72 T after the edge), the model switches DAC1 its own measured delay after d, and the transient carries the int1 block run's input-referred thermal noise as seeded PWL sources, as the model's records do (design notes, section 1.5). In the run above the transistor record lies 1.22 dB above the model's mean at tt, 2.75 dB above at slow_cold, 1.85 dB below at slow_hot and 4.62 dB above at fast_hot. A single 256-period record still scatters, because its noise sits mostly in bins 7 and 8: 400 model records a corner have a standard deviation of 2.3 to 2.9 dB, and 2.5% (slow_cold) to 9.7% (fast_hot) of them lie more than 5 dB from the mean of the first 32 (model/bench.py's records with the block runs of commit 0fc109e, scratch script). A loop that follows its model therefore misses this row in about one CI run in five, and a change of the netlist or of the bench moves the record. With DAC1's start-up servo and without the noise sources, slow_hot read 5.68 dB above the model (commit 0fc109e, design notes, section 1.5).
 
 The decision time is met as extracted at every corner, within 7% of the schematic's (doc/design_notes.rst, section 1.9). Four planted faults are caught in the same run: the OTA's Miller capacitors cut to a quarter (ota_pm), the Gm-C's input divider at 2/3 instead of 1/3 (model_sndr), the decimator's two phases swapped (decimator_bench), and sn and sp of one comparator run side by side in Metal1 for 64 um (decision_time in signoff/qcore.toml). The project adds rows of its own, from the readings of the plan and of the first records (doc/design_review.rst), in the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| sndr_lowrc_low_supply | >= 40 dB | 46.9 dB | fast_hot process, R and C, at 1.08 V | met |
-| sndr_mismatch | >= 40 dB | 46.3 dB | tt, worst of 2 samples | met |
-| sndr_mismatch_slow | >= 40 dB | 50.0 dB | slow_cold, worst of 2 samples | met |
-| dac1_transition | <= 0.2% | 0.042% | slow_hot | met |
+| sndr_lowrc_low_supply | >= 40 dB | 46.1 dB | fast_hot process, R and C, at 1.08 V | met |
+| sndr_mismatch | >= 40 dB | 48.1 dB | tt, worst of 2 samples | met |
+| sndr_mismatch_slow | >= 40 dB | 47.2 dB | slow_cold, worst of 2 samples | met |
+| dac1_transition | <= 0.2% | 0.043% | slow_hot | met |
 | dac1_transition_all | <= 0.2% | 0.051% | slow_hot | met |
-| dac1_startup | <= 5% | 0.0016% | slow_hot | met |
-| psr_corners | >= 40 dB | 43.66 dB | slow_hot, nominal, DAC1 at code 011 | met |
+| dac1_startup | <= 5% | 0.00046% | slow_hot | met |
+| psr_corners | >= 40 dB | 43.84 dB | slow_hot, nominal, DAC1 at code 011 | met |
 
 dac1_startup runs DAC1 with the bias block from a supply ramp of 10 ns and of 100 us from 0 V, and compares its full-scale current 2 us after the ramp with its operating point. The datasheet's start-up table (section 4) gives, from the same run, the time after each ramp at which it stays within 0.5%. The loop after a supply ramp is a make target outside CI (`make startup`). At slow_cold the record that starts 32 periods after a 10 ns ramp reads 48.85 dB against 40 dB, with a tone gain of -0.18 dB (on the netlist of commit e99fca2): an RC timer in DAC1 enables, for about 150 ns after a fast ramp, a boost that settles the units' gate, which the 10 uA reference alone brought within 1% only 0.71 to 1.05 us after the ramp (datasheet, section 3; design notes, section 1.4).
 
@@ -68,29 +68,29 @@ The loop bench prints more than its rows. Its figures at each corner, from the s
 
 | Corner | SNDR | Model mean | x1 peak | y peak | Loop delay | x1 read | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 45.7 dB | 49.3 dB | 0.426 V | 0.436 V | 0.526 T | 0.656 T | 4.79 mW |
-| slow_cold | 47.6 dB | 47.6 dB | 0.319 V | 0.406 V | 0.539 T | 0.709 T | 3.64 mW |
-| slow_hot | 49.1 dB | 46.8 dB | 0.335 V | 0.362 V | 0.554 T | 0.724 T | 3.77 mW |
-| fast_hot | 50.6 dB | 50.4 dB | 0.520 V | 0.471 V | 0.518 T | 0.628 T | 6.04 mW |
+| tt | 51.2 dB | 50.0 dB | 0.414 V | 0.421 V | 0.526 T | 0.656 T | 4.79 mW |
+| slow_cold | 50.5 dB | 47.7 dB | 0.318 V | 0.396 V | 0.539 T | 0.709 T | 3.63 mW |
+| slow_hot | 44.6 dB | 46.4 dB | 0.350 V | 0.356 V | 0.539 T | 0.719 T | 3.77 mW |
+| fast_hot | 54.8 dB | 50.1 dB | 0.517 V | 0.491 V | 0.521 T | 0.631 T | 6.04 mW |
 
 Two goals of the redrawn core are not met and stay in signoff/pending as the project's own. Four records at slow_hot that differ only in the tone's phase, read at the change of d and without the noise sources, gave a mean of 44.1 dB with the drawn core at commit e71283f (43.5 dB at commit fd63bd8) against 47.0 dB with the schematic core, and their worst reads 41.3 dB, where the goals were at most 1 dB of loss and 42 dB. Three recorded attempts on the layout read means of 42.6, 44.2 and 43.1 dB and were not kept, and four records resolve the mean only to about 2 dB (design notes, section 1.9). The long records of the model and the overload records are in the datasheet, section 4.
 
-The run above took 33 minutes on 8 cores and 188 CPU minutes (bash's `times` at the end of .ci/run), within the 45 minutes and 200 CPU minutes that CI is meant to stay under. It was not run on 2 cores. The nine loop runs take most of it, because Magic extracts each finger of the core as its own device. The time of each bench in that run, read from its run folders (wall minutes of one run while the others shared the machine), is listed below.
+The run above took 21 minutes on 8 cores and 123 CPU minutes (bash's `times` at the end of .ci/run), within the 45 minutes and 200 CPU minutes that CI is meant to stay under. It was not run on 2 cores. The nine loop runs take most of it, because Magic extracts each finger of the core as its own device. The time of each bench in that run, read from its run folders (wall minutes of one run while the others shared the machine), is listed below.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| loop (with its block runs) | 9 | 9.8 to 15.1 |
-| quantizer, in each configuration | 4 | 5.2 to 5.6 |
-| thresholds | 30 | 0.8 to 1.7 |
-| model | 4 | 1.9 to 2.5 |
-| flow | 1 | 1.8 |
-| gmc | 4 | 0.8 to 1.0 |
-| dac1 | 4 | 0.6 to 0.7 |
-| startup | 4 | 0.5 to 0.7 |
+| loop (with its block runs) | 9 | 7.0 to 10.0 |
+| quantizer, in each configuration | 4 | 2.6 to 3.1 |
+| thresholds | 30 | 0.5 to 0.9 |
+| model | 4 | 1.1 to 1.4 |
+| flow | 1 | 1.5 |
+| gmc | 4 | 0.4 to 0.8 |
+| dac1 | 4 | 0.5 to 0.6 |
+| startup | 4 | 0.5 |
 | psr | 34 | under 0.1 |
 | ota, decimator | 4, 1 | under 0.1 |
 
-![Output spectrum at tt, CI run of commit ffdea60](doc/loop_spectrum_tt.png)
+![Output spectrum at tt, CI run of commit d5be57e](doc/loop_spectrum_tt.png)
 
 ## 2 Blocks
 
