@@ -87,26 +87,27 @@ xmtp   vcas   st     vss  vss  sg13_lv_nmos w=1u    l=1u   ng=1   $ st of 0.35 V
 * current. For about 150 ns after a fast ramp, while the timer node tmr is
 * high, a pair drives g until the drop across xrs is nulled, that is until
 * xmpd carries the bias block's current, and a mirror slews g down while the
-* drop is large. The pair fades with tmr, and a ramp slower than a few
-* microseconds never lifts it. In operation every part is off and held at a
-* rail, and only PMOS sources and n-well touch g: an NMOS drain there cost
-* 2.6 dB of psr. A pull-up slew path was left out: it left the model's int1
-* run at slow_cold under mismatch without an operating point.
+* drop is large. The pair fades with tmr, and a slow ramp lifts tmr only by
+* RC times its slope, about 2 mV for 100 us. In operation every part is off
+* and held at a rail, and apart from the pair's own 0.5 um2 only PMOS sources
+* and n-well touch g: a 24 um NMOS drain there cost 2.6 dB of psr. A pull-up
+* slew path was left out: it left the model's int1 run at slow_cold under
+* mismatch without an operating point.
 xct    vdd    tmr    cap_cmim w=20u l=20u                          $ 0.6 pF; with xrt's 250 kOhm about 150 ns
 xrt    tmr    vss    vss  rhigh        w=0.5u  l=85u         $ tmr at vss in operation, no latch, one DC state
 xmip   tmrb   tmr    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ inverter: tmrb low while tmr is high
-xmin   tmrb   tmr    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xmin   tmrb   tmr    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ minimum inverter, it drives xmsw's gate alone
 
 xmot   tl     tmr    vss  vss  sg13_lv_nmos w=4u    l=0.5u ng=1   $ tail fades with tmr
 xmo1   mir    ib     tl   vss  sg13_lv_nmos w=1u    l=0.5u ng=1   $ small pair, whose gain times xrs sets the loop; 1 um for current at 0.54 V at slow_cold
-xmo2   g      g      tl   vss  sg13_lv_nmos w=1u    l=0.5u ng=1
-xmo3   mir    mir    vdd  vdd  sg13_lv_pmos w=4u    l=0.5u ng=1
+xmo2   g      g      tl   vss  sg13_lv_nmos w=1u    l=0.5u ng=1   $ the pair's other half; its drain is the only NMOS on g, 0.5 um2
+xmo3   mir    mir    vdd  vdd  sg13_lv_pmos w=4u    l=0.5u ng=1   $ mirror load, long enough to match xmo4
 xmo4   g      mir    vdd  vdd  sg13_lv_pmos w=3.9u  l=0.5u ng=1   $ the mirror's output into the gate
 xmtc   tl     tmr    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ holds tl at vdd once tmr has decayed, so the pair is off, not floating
 xmmc   mir    tmr    vdd  vdd  sg13_lv_pmos w=0.15u l=2u   ng=1   $ holds mir at vdd; weak, so the mirror stays balanced while the pair fades
 
 xmsa   sn     ib     g    vdd  sg13_lv_pmos w=4u    l=0.13u ng=1   $ on while ib is a threshold below g, xmpd far below 10 uA
-xmsb   sn     sn     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmsb   sn     sn     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ narrowest diode, so the mirror's gain is 80
 xrsb   sn     vss    vss  rhigh        w=0.5u  l=340u        $ 1 MOhm holds sn at vss in operation
 xmsc   pq     sn     vss  vss  sg13_lv_nmos w=12u   l=0.13u ng=2   $ 80x the sense current slews the gate down
 xmsw   pq     tmrb   g    vdd  sg13_lv_pmos w=24u   l=0.13u ng=4   $ keeps xmsc's drain off the gate in operation
