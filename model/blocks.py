@@ -88,13 +88,17 @@ def nodesets(text, deck):
     is every other net: a nodeset on some (the ladder's n1 on the schematic
     core) stops ngspice with 'out of memory'.
     """
-    lines = []
+    lines, comparators = [], 0
     for line in text.splitlines():
         match = NODE.match(line.strip())
-        wanted = match and (COMPARATOR.search(match[1]) or BIAS_NET.match(match[1]))
-        if wanted and "#" not in match[1] and NUMBER.match(match[2]):
-            lines.append(f".nodeset v({match[1]})={match[2]}")
-    if not lines:
+        if not match or "#" in match[1] or not NUMBER.match(match[2]):
+            continue
+        if COMPARATOR.search(match[1]):
+            comparators += 1
+        elif not BIAS_NET.match(match[1]):
+            continue
+        lines.append(f".nodeset v({match[1]})={match[2]}")
+    if not comparators:
         raise BlockError(f"{deck}: the log holds no operating point of the comparators")
     return lines
 

@@ -157,6 +157,18 @@ def test_nodesets_take_the_comparators_nodes_and_the_bias_nets():
                      ".nodeset v(xdut.xc1_srq)=6.8142299411e-01", ".nodeset v(xdut.xc0.sp)=1.0800000000e+00"]
 
 
+def test_nodesets_take_dac1_nets_one_level_down_only():
+    text = ("xdac1.g = 5.4390000000e-01\nxdac1.xccas.1 = 4.1363401931e-01\nxdac1.tmr#branch = 1e-9\n"
+            "xdut.xc2_sp = 1.0800000000e+00\n")
+    assert nodesets(text, "quantizer_op") == [".nodeset v(xdac1.g)=5.4390000000e-01",
+                                               ".nodeset v(xdut.xc2_sp)=1.0800000000e+00"]
+
+
+def test_bias_nets_without_the_comparators_fail():
+    with pytest.raises(BlockError, match="quantizer_op: the log holds no operating point of the comparators"):
+        nodesets("xdac1.g = 5.4390000000e-01\nxbias.vcas = 7.2660183158e-01\n", "quantizer_op")
+
+
 def test_log_without_operating_point_fails():
     with pytest.raises(BlockError, match="quantizer_op: the log holds no operating point"):
         nodesets(case("blocks_gmc.log"), "quantizer_op")
