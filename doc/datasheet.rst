@@ -103,20 +103,21 @@ full-scale current after a supply ramp from 0 V at each corner, with code
 111 and the virtual grounds held at 0.6 V.
 
 DAC1's units' gate (20 pF) would settle on the 10 uA diode xmpd alone with
-a time constant of about 150 ns (scratch run). That pole filters the bias
-block's current into ib, which carries 0.62 uA/V of supply ripple at 2.5 MHz
-at tt; a reference that follows it reads about 9 dB less psr (scratch runs
-of the psr deck). So after a fast supply ramp an RC timer in ip/dac1.spice
-(xct and xrt, about 150 ns) enables a small pair that nulls the drop across
-xrs, 100 kOhm in xmpd's diode loop, and a mirror that slews the gate down
-while that drop is large. A slow ramp lifts the timer node by its RC
-times the slope, about 2 mV for 100 us, and in operation every part of the
-boost is off (operating points at the four corners, scratch runs). After a 10 ns
-ramp DAC1's full scale stays within 0.5% from 112 to 235 ns on (start-up
-table, section 4), and at slow_cold the loop's record that starts 32 periods
-after a 10 ns ramp reads 48.85 dB with a tone gain of -0.18 dB (``make
-startup`` on the netlist of commit e99fca2). The start-up bench has no
-mismatch run.
+a time constant of about 150 ns (scratch AC and ramp runs of the DAC1 of
+commit ffdea60). That pole filters the bias block's current into ib, which
+carries 0.62 uA/V of supply ripple at 2.5 MHz at tt; a reference that
+follows it reads about 9 dB less psr (scratch copies of the psr decks of
+the CI run of commit ffdea60). So after a fast supply ramp an RC timer in
+ip/dac1.spice (xct and xrt, about 150 ns) enables a small pair that nulls
+the drop across xrs, 100 kOhm in xmpd's diode loop, and a mirror that slews
+the gate down while that drop is large. A slow ramp lifts the timer node by
+its RC times the slope, about 2 mV for 100 us, and in operation every part
+of the boost is off (scratch operating points at the four corners). After
+a 10 ns ramp DAC1's full scale stays within 0.5% from 112 to 235 ns on
+(start-up table, section 4), and at slow_cold the loop's record that starts
+32 periods after a 10 ns ramp reads 48.85 dB with a tone gain of -0.18 dB
+(``make startup`` on the netlist of commit e99fca2). The start-up bench has
+no mismatch run.
 
 4. Performance
 ==============

@@ -202,7 +202,7 @@ adds or loses in % of a unit's charge in a period. The figures are from
        ramp, because the 10 uA diode xmpd alone moves the units' gate
        (ib, a 150 ns time constant in a scratch run).
      - A boost for about 150 ns after a fast ramp, released by an RC
-       timer (xct, xrt) that a slow ramp never lifts: a small pair nulls
+       timer (xct, xrt) that a slow ramp barely lifts: a small pair nulls
        the drop across xrs, 100 kOhm in xmpd's diode loop, and an 80x
        mirror slews the gate down while the drop is large. make startup
        reads 48.85 dB and -0.18 dB, and DAC1 is within 0.5% 112 to 235 ns
@@ -229,9 +229,20 @@ adds or loses in % of a unit's charge in a period. The figures are from
        marginal (100 kOhm alone made the quantizer deck fail at sample 1).
        Capacitance from the gate to vss passes the supply ripple to the
        units.
-     - Left out; only PMOS sources and n-well touch the gate. With the
-       DAC1 of commit e99fca2 the block runs converge on the cells of all
-       nine loop folders of the CI run of commit ffdea60 (scratch script).
+     - Left out; only PMOS sources and n-well touch the gate. With that
+       DAC1 the block runs converged on the cells of all nine loop folders
+       of the CI run of commit ffdea60 (scratch script), yet one hung in
+       CI with the devices in the committed order (section 1.5).
+   * - An unbounded slew-down mirror (a 24 um sense, 24 um pull-down)
+       overshot: DAC1 read +249% 100 ns after the ramp at fast_hot. A
+       PMOS pull-down driven through 200 kOhm loads, with slew paths both
+       ways, then oscillated at tt with a 60 ns period after the timer
+       had decayed (scratch ramp decks).
+     - The pull-down turned off only once ib had recovered, and the
+       resistive loads made each slew path a delayed comparator.
+     - Mirrors without resistive loads, the slew-down path only, enabled
+       by the timer through xmsw, and a 4 um sense: +5.0% at 100 ns at
+       slow_cold and at most 0.6% at 200 ns at every corner.
    * - With the start-up path, model_agreement read 5.08 dB at tt and
        5.66 dB at slow_hot (CI run of commit e71283f), where commit d6ebba2
        reads 4.95 and 0.15 dB on the same machine.
