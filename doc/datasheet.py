@@ -216,7 +216,8 @@ def startup(run, build):
                       f"{max(found['settle_bias_ramp_ns'], 0):.0f}", f"{found['startup_error_pct']:.2g}"))
     return table(f"DAC1's full-scale current after a supply ramp from 0 V, code 111, from the startup bench of the {run}. "
                  "Times are from the end of each ramp to the current's last exit from 0.5% of its operating point (0 where "
-                 "it was inside before the ramp ended), and the error is the worst of the three ramps 2 us after each.",
+                 "it was inside before the ramp ended), and the error is the worst of the three ramps 2 us after each. The "
+                 "table covers the 10 ns and 100 us ramps only; section 3 gives DAC1's start-up after a ramp of about 1 us.",
                  ("Corner", "10 ns ramp (ns)", "100 us ramp (ns)", "100 us ramp with IBIAS (ns)", "Error at 2 us (%)"), lines)
 
 

@@ -116,8 +116,18 @@ of the boost is off (scratch operating points at the four corners). After
 a 10 ns ramp DAC1's full scale stays within 0.5% from 112 to 235 ns on
 (start-up table, section 4), and at slow_cold the loop's record that starts
 32 periods after a 10 ns ramp reads 48.85 dB with a tone gain of -0.18 dB
-(``make startup`` on the netlist of commit e99fca2). The start-up bench has
-no mismatch run.
+(``make startup`` on the netlist of commit e99fca2). The boost needs a
+fast ramp. A ramp of about 1 us lifts tmr to 0.13 V (fast_hot) to 0.27 V
+(slow_cold) as it ends, so the timer does not enable the boost and DAC1
+settles on xmpd alone: its full scale leaves the 0.5% band for the last
+time 304 ns (fast_hot) to 1043 ns (slow_cold) after the ramp ends, and
+errs by 0.0010% at slow_cold and less elsewhere 2 us after it (scratch
+copies of the startup bench with a 1 us ramp at the four corners, on the
+netlist of commit f71722c). At slow_cold the loop's record that starts 32
+periods after a 1 us ramp reads 7.87 dB, which fails the 40 dB of
+``make startup``, with a tone gain of 2.96 dB (a scratch copy of
+``make startup`` with a 1 us ramp, on the netlist of commit f71722c). The
+start-up bench has no mismatch run.
 
 4. Performance
 ==============

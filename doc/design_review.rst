@@ -268,6 +268,12 @@ runs are in doc/design_notes.rst, sections 1.4, 1.6 and 3 to 5.
      - x1 read at the least-residual instant, DAC1's delay from a block
        run, the noise as seeded sources (design notes 1.5).
      - tests/test_spectrum.py, tests/test_noise.py, row model_agreement
+   * - 12
+     - After a 1 us ramp the timer stays low and DAC1 settles on xmpd
+       alone; the start-up table held 10 ns and 100 us only.
+     - moderate
+     - Stated in datasheet sections 3 and 4.
+     - scratch runs named there; no bench
 
 4. Review of the second drawing of the quantizer core
 =====================================================
