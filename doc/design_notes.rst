@@ -243,6 +243,13 @@ adds or loses in % of a unit's charge in a period. The figures are from
      - Mirrors without resistive loads, the slew-down path only, enabled
        by the timer through xmsw, and a 4 um sense: +5.0% at 100 ns at
        slow_cold and at most 0.6% at 200 ns at every corner.
+   * - After a supply ramp of about 1 us, the loop's record that starts
+       32 periods after it failed 40 dB at slow_cold (scratch copy of
+       ``make startup``; datasheet section 3 gives the figures and runs).
+     - Such a ramp lifts tmr far less than the supply, so the timer does
+       not enable the boost and xmpd alone settles the units' gate.
+     - None in the circuit: datasheet sections 3 and 4 state that the
+       boost needs a fast ramp.
    * - With the start-up path, model_agreement read 5.08 dB at tt and
        5.66 dB at slow_hot (CI run of commit e71283f), where commit d6ebba2
        reads 4.95 and 0.15 dB on the same machine.
